@@ -1,0 +1,49 @@
+# CutOffset TIA: build from source.
+#   make netlists   xschem schematics in cells/ -> build/netlists/CELL.spice
+#   make stim       PRBS7 stimulus for the eye bench -> build/stim/
+#   make test       the measurement code's tests
+#   make eye        the receiver at tt: eye figures and build/eye/eye_tt.png
+#   make signoff    signoff run on every configuration in signoff/
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+PYTHON ?= python3
+
+# PDK is set for xschem's rc file, which picks the kit by it; the undo
+# setting keeps parallel runs from sharing a file in ~/.xschem.
+XSCHEM = PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem \
+  --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -n -s -q -x
+
+.PHONY: all netlists stim test eye signoff clean
+all: netlists stim
+
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: cells/%.sch $(wildcard cells/sym/*.sym)
+	@mkdir -p build/netlists $(HOME)/.xschem
+	@rm -f $@
+	$(XSCHEM) -o $(CURDIR)/build/netlists -N $*.spice $< > build/netlists/$*.log 2>&1
+	@if grep -qiE 'not found|error' build/netlists/$*.log; then cat build/netlists/$*.log; rm -f $@; exit 1; fi
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+stim: build/stim/prbs7.inc
+
+build/stim/prbs7.inc: scripts/prbs7.py
+	@mkdir -p build/stim
+	$(PYTHON) scripts/prbs7.py --out $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+eye: netlists stim
+	signoff sim signoff/cutoffset_tia.toml eye --corner tt
+	$(PYTHON) scripts/eye_plot.py build/signoff/cutoffset_tia.sim.eye/spec/eye/tt/eye.dat build/eye/eye_tt.png
+
+signoff: netlists stim
+	@for c in signoff/*.toml; do case $$c in *.limits.toml|*/corners.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+clean:
+	rm -rf build

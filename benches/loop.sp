@@ -1,0 +1,43 @@
+* loop: TIA loop gain by Tian's method, with the whole input network
+* The loop is opened where the follower's output (tia_core OUT) meets the
+* feedback network (tia_core FB): a 0 V probe in series and a current
+* injection at the driven side, in two AC runs. Same blocks and wiring as
+* rx_top from the line to the post-amplifier's load; the DAC and comparator
+* hang on OUTP/OUTN, off the TIA's loop, and are left out here.
+* pm_deg = 180 + phase(T) at |T| = 1 (the architecture, Measurements).
+.include spice/rx_top.spice
+.include benches/common_rx.inc
+ipd vpd pad dc 25u
+xline pad n2 vdd 0 rx_line
+xclamp vdd 0 rail_clamp
+xbias iref vbn vbp vbcas vbcas2 vdd 0 bias_tree
+xtia n2 tout fb vdd 0 vbcas vbn vbp tia_core
+* Tian's probe: from the driver (tout) to the loop's load (fb)
+vprobe tout fb dc 0 ac 1
+iprobe 0 tout dc 0 ac 0
+xlpf tout ref sig 0 ref_lpf
+xpa ref sig outp outn vdd 0 vbn vbcas2 postamp
+xw_tout tout 0 cparasitic c=10f
+.control
+op
+ac dec 100 1e7 1e11
+alter @iprobe[acmag]=1
+alter @vprobe[acmag]=0
+ac dec 100 1e7 1e11
+let v1 = ac1.v(tout)
+let i1 = ac1.vprobe#branch
+let v2 = ac2.v(tout)
+let i2 = ac2.vprobe#branch
+let t = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+let t100 = tmag[40]
+meas ac fu when tmag=1 fall=1
+meas ac phu find tph when tmag=1 fall=1
+let pm = 180 + phu
+let fug = fu/1e9
+echo "pm_deg = $&pm"
+echo "fu_ghz = $&fug"
+echo "t100_db = $&t100"
+.endc
+.end

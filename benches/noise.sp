@@ -1,0 +1,20 @@
+* noise: integrated input-referred noise current of the whole receiver
+* .noise from 10 MHz to 5 GHz, input the photodiode current source, output
+* V(OUTP,OUTN) into 100 ohm differential; irn_ua = sqrt of the integrated
+* input-referred spectrum (the architecture, Measurements).
+.include spice/rx_top.spice
+.include benches/common_rx.inc
+ipd vpd pad dc 25u ac 1
+* CMP drives one logic input: 5 fF of gate and wire
+ccmp cmp 0 5f
+xrx pad outp outn cmp vddl 0 0 0 0 0 iref vdd vddl 0 rx_top
+.control
+op
+noise v(outp,outn) ipd dec 40 1e7 5e9 1
+setplot noise2
+let irn = inoise_total*1e6
+let orn = onoise_total*1e3
+echo "irn_ua = $&irn"
+echo "onoise_mv = $&orn"
+.endc
+.end

@@ -1,0 +1,36 @@
+* startup: supplies from 0 to full in 10 us, laser dark, DAC code held at
+* the calibration's reset code 100000. settle_us: time after the ramp until
+* the supply current (both supplies) stays within 5% and OUTP-OUTN within
+* 2 mV of their final values (the mean of the last 0.5 us of a 16 us run)
+* (the architecture, Measurements).
+.include spice/rx_top.spice
+vdd vdd 0 pwl(0 0 10u {vdd})
+vddl vddl 0 pwl(0 0 10u {vddl})
+* photodiode, dark: its capacitance on the pad, cathode on the ramping VDD
+vpd vpd 0 pwl(0 0 10u {vdd})
+cpd vpd pad 100f
+* bench reference: ramps with its supply, 10 Mohm of output resistance
+iref vdd iref pwl(0 0 10u 100u)
+rref vdd iref 10meg
+rload outp outn 100
+ccmp cmp 0 5f
+xrx pad outp outn cmp vddl 0 0 0 0 0 iref vdd vddl 0 rx_top
+.option method=gear reltol=1e-4
+.control
+save v(outp) v(outn) vdd#branch vddl#branch
+tran 1n 16u 0 2n uic
+let idd = -(vdd#branch + vddl#branch)
+let vd = v(outp) - v(outn)
+meas tran ifin avg idd from=15.5u to=16u
+meas tran vdfin avg vd from=15.5u to=16u
+let bad = (abs(idd - ifin) gt 0.05*abs(ifin)) + (abs(vd - vdfin) gt 2m)
+let tb = time * (bad gt 0)
+let tlast = vecmax(tb)
+let s = (tlast - 10u)*(tlast gt 10u)*1e6
+let ima = ifin*1e3
+let vdm = vdfin*1e3
+echo "settle_us = $&s"
+echo "idd_final_ma = $&ima"
+echo "vd_final_mv = $&vdm"
+.endc
+.end

@@ -1,0 +1,6 @@
+"""Puts scripts/ on the import path of the measurement tests."""
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))

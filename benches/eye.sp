@@ -20,6 +20,8 @@ save v(outp) v(outn) vdd#branch vddl#branch v(vdd) v(vddl)
 + v(xrx.xtia.c1) v(xrx.xtia.x) v(xrx.xtia.c2) v(xrx.tia_out)
 + v(xrx.xpa.cp) v(xrx.xpa.cn) v(xrx.xpa.t)
 + v(xrx.xbias.nq2) v(xrx.xbias.nq1)
++ v(xrx.xcmp.o1p) v(xrx.xcmp.o1n) v(xrx.xcmp.e1) v(xrx.xcmp.o2p) v(xrx.xcmp.o2n)
++ v(xrx.xcmp.e2) v(xrx.xcmp.o3p) v(xrx.xcmp.o3n) v(xrx.xcmp.e3) v(xrx.xcmp.ep) v(xrx.xcmp.en)
 tran 0.5p 39n 0 1p
 let vd = v(outp)-v(outn)
 wrdata eye.dat vd
@@ -46,6 +48,23 @@ let m = m + (vce - m)*(vce gt m)
 let vce = vecmax(v(xrx.xbias.nq2) - v(xrx.xbias.nq1))
 let m = m + (vce - m)*(vce gt m)
 let vce = vecmax(v(xrx.xbias.nq1))
+let m = m + (vce - m)*(vce gt m)
+* comparator: input pair, gain stages, emitter followers
+let vce = vecmax(v(xrx.xcmp.o1p) - v(xrx.xcmp.e1))
+let m = m + (vce - m)*(vce gt m)
+let vce = vecmax(v(xrx.xcmp.o1n) - v(xrx.xcmp.e1))
+let m = m + (vce - m)*(vce gt m)
+let vce = vecmax(v(xrx.xcmp.o2p) - v(xrx.xcmp.e2))
+let m = m + (vce - m)*(vce gt m)
+let vce = vecmax(v(xrx.xcmp.o2n) - v(xrx.xcmp.e2))
+let m = m + (vce - m)*(vce gt m)
+let vce = vecmax(v(xrx.xcmp.o3p) - v(xrx.xcmp.e3))
+let m = m + (vce - m)*(vce gt m)
+let vce = vecmax(v(xrx.xcmp.o3n) - v(xrx.xcmp.e3))
+let m = m + (vce - m)*(vce gt m)
+let vce = vecmax(v(vdd) - v(xrx.xcmp.ep))
+let m = m + (vce - m)*(vce gt m)
+let vce = vecmax(v(vdd) - v(xrx.xcmp.en))
 let m = m + (vce - m)*(vce gt m)
 echo "vce_max_v = $&m"
 .endc

@@ -27,3 +27,42 @@ or the model.
   bench without the comparator (singular matrix). Fix: CMP's load is each
   receiver deck's own, not the shared bench surroundings.
 - **ngspice read `(vce > m)` as a redirection.** Fix: `gt` in the eye deck.
+- **The receiver's operating point failed once the comparator was in.**
+  Cause: the comparator's hysteresis pair makes a bistable node pair, and
+  gmin and source stepping found no solution (ac and noise at tt; eye at
+  fast_hot still fails). Fix so far: `rshunt=1e9` in the configuration's
+  [spice] options (ac and noise at tt then run: 71.43 dBohm, 0.408 uA).
+  Still open: a comparator whose operating point converges at every corner.
+
+## PRBS7 and eye measurement (scripts/)
+
+- **Phase printed as 262.99999 ps.** Cause: latency x 1e12 in floating
+  point. Fix: the phase is rounded to the 1 ps grid.
+- **A swapped-polarity test gave 179 wrong bits, not 254.** Cause: on an
+  inverted signal the best phase falls near a crossing. Fix: the test uses a
+  flat-top stimulus, whose best phase is the bit's flat top, plus a separate
+  test that the eye stays negative.
+
+## ESD network (esd_sec1, esd_sec2, rail_clamp) and the hbm bench
+
+Scratch runs on the schematics; hbm at tt on the whole receiver.
+
+- **Gate-off MOS sections weak under HBM.** Cause: the kit's MOS model puts
+  about 400 ohm per 10 um of width in series with each drain junction, with
+  no instance parameter to reach it. Tried: pairs of ng=2 copies at minimum
+  L (sec1 72.8 fF, sec2 60.8 fF at 0.9 V, tt). Figure: at -1 kV TIA_IN
+  follows N2 to about -9 V (8.5-9.4 V over the corners). A scratch copy of
+  the model without those resistances gave +1.54 V / -0.99 V, so the cells
+  are not the limit; with the kit's model 2.5 V needs about 420 fF per
+  section, against the 50-80 fF budget of the bandwidth row. Stretch row
+  hbm stays pending.
+- **+1 kV zap: Q1 (and the comparator's Q3N) self-heating runs away and the
+  solver stops at about 6.2 ns.** Cause: N2 near 6 V drives about 0.2 A
+  through R_IN into Q1's base. R_IN at 20 ohm did not stop it. The deck
+  withholds vin_peak_v when a run stops early.
+- **Clamp at 6.0 mm gave VDD 1.54 V at 0.67 A (tt).** Fix: 6.6 mm gives
+  1.49 V at tt; still 1.57 V (slow_cold) and 1.65 V (slow_hot), which would
+  need about 9 mm (8.6 mm gave 1.515 V).
+- **VDD reached 2.0 V in the first ns of a 0.67 A edge.** Cause: a 200 um
+  inverter PMOS is too weak while VDD is still low. Fix: 600 um, 1.72 V.
+- **sec1 80.4 fF at slow_hot with 6 PMOS pairs.** Fix: 5 pairs, 76 fF.

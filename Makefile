@@ -1,6 +1,7 @@
 # CutOffset TIA: build from source.
 #   make netlists   xschem schematics in cells/ -> build/netlists/CELL.spice
 #   make stim       PRBS7 stimulus for the eye bench -> build/stim/
+#   make deps       the Python packages of requirements.txt
 #   make test       the measurement code's tests
 #   make eye        the receiver at tt: eye figures and build/eye/eye_tt.png
 #   make signoff    signoff run on every configuration in signoff/
@@ -16,7 +17,7 @@ PYTHON ?= python3
 XSCHEM = PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem \
   --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -n -s -q -x
 
-.PHONY: all netlists stim test eye signoff clean
+.PHONY: all deps netlists stim test eye signoff clean
 all: netlists stim
 
 netlists: $(NETLISTS)
@@ -34,10 +35,19 @@ build/stim/prbs7.inc: scripts/prbs7.py
 	@mkdir -p build/stim
 	$(PYTHON) scripts/prbs7.py --out $@
 
-test:
+# The Python packages the measurement code imports (requirements.txt),
+# installed once; the stamp is redone when the list changes.
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-eye: netlists stim
+eye: deps netlists stim
 	signoff sim signoff/cutoffset_tia.toml eye --corner tt
 	$(PYTHON) scripts/eye_plot.py build/signoff/cutoffset_tia.sim.eye/spec/eye/tt/eye.dat build/eye/eye_tt.png
 

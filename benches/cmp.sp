@@ -38,7 +38,9 @@ RSN sn inn 25
 XDUT inp inn out vdd vddl 0 vbn comparator
 XLOAD y out vddl 0 sg13g2_buf_1
 
-.option method=gear reltol=1e-4
+* trapezoidal, not gear: with gear and reltol 1e-4 the run stopped at the
+* trip point (timestep too small in an input HBT, tt); see docs/design-notes.md
+.option reltol=1e-4
 
 .control
 save v(out) v(vd) i(vdd) v(vddl)

@@ -11,3 +11,8 @@ iref vdd iref dc 100u
 rref vdd iref 10meg
 * 100 ohm differential load (the next chip's termination)
 rload outp outn 100
+* Starting guess for the operating point (it moves no solution): Q1's
+* temperature rise, about 6 K at 3.9 mA (its thermal node, in kelvin).
+* From 0 K, gmin and source stepping lost Q1's self-heating inside the
+* TIA loop at some corners (see docs/design-notes.md).
+.nodeset v(xrx.xtia.xq1.t)=6

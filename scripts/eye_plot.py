@@ -15,6 +15,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402  (Pillow, a dependency of matplotlib)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import eye  # noqa: E402
@@ -57,7 +58,12 @@ def main(argv=None):
     ax.legend(loc="upper right")
     fig.tight_layout()
     Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(argv[1])
+    # A 64-colour palette keeps the committed plot small (about a quarter
+    # of the full-colour file).
+    fig.canvas.draw()
+    rgb = Image.fromarray(np.asarray(fig.canvas.buffer_rgba())[..., :3])
+    rgb.quantize(colors=64).save(argv[1], optimize=True)
+    plt.close(fig)
     return 0
 
 

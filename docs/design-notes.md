@@ -28,11 +28,23 @@ or the model.
   receiver deck's own, not the shared bench surroundings.
 - **ngspice read `(vce > m)` as a redirection.** Fix: `gt` in the eye deck.
 - **The receiver's operating point failed once the comparator was in.**
-  Cause: the comparator's hysteresis pair makes a bistable node pair, and
-  gmin and source stepping found no solution (ac and noise at tt; eye at
-  fast_hot still fails). Fix so far: `rshunt=1e9` in the configuration's
-  [spice] options (ac and noise at tt then run: 71.43 dBohm, 0.408 uA).
-  Still open: a comparator whose operating point converges at every corner.
+  First reading: the comparator's hysteresis pair makes a bistable node
+  pair. `rshunt=1e9` in the configuration's [spice] options let ac and
+  noise run at tt (71.43 dBohm, 0.408 uA), but the full `signoff run` then
+  failed the operating point at slow_cold (ac, noise, eye) and elsewhere.
+  Cause, found in scratch operating points of the ac deck (schematic):
+  the hysteresis pair shrunk to w = 0.5 um still failed at slow_cold; every
+  HBT with self-heating off (selft = 0) converged at tt in 2 s; self-heating
+  kept in Q1 alone failed, kept in the comparator, bias tree, post-amp, Q1C
+  or Q2 alone converged. So the solver loses Q1's thermal node inside the
+  TIA loop when it starts from 0 K; rshunt only moved which corner failed
+  (without it slow_cold converged and tt did not). Tried: a 3 ohm emitter
+  resistor on Q1 (converged at tt, slow_cold, fast_hot, tt only through
+  source stepping; not taken, it costs loop gain); a trickle of 4.5 uA into
+  the bias stack (no change). Fix: a `.nodeset` of Q1's temperature rise
+  (6 K, its value at tt) in the decks' shared surroundings, which moves no
+  solution; rshunt removed. Scratch operating points then converged at all
+  five corners.
 
 ## PRBS7 and eye measurement (scripts/)
 

@@ -12,7 +12,7 @@ says otherwise.
 | DR1 | TIA bias and loop gain follow VDD - X | no source on X; hv PMOS bleed MB into the cascode emitter carries about half of Ic1; RC = 270 ohm; C_F = 10 fF across R_F | `loop.pm_deg` at fast_cold, `ac.bw_ghz` at slow_hot | see results |
 | DR2 | post-amp gain and tail headroom short | 4 separate Nx=4 a side, no degeneration; rppd tail R_T tracks the TIA's level shift (tail current = V_LS / R_T); R_M matches R_LPF | `ac.zt_dbohm` at fast_hot and slow_hot | see results |
 | DR3 | output polarity undefined | PD anode on the pad; TIA_OUT on the inverting input (SIG on INN); light makes OUTP-OUTN positive; DAC code up makes it more positive | `eye.bit_errors` (a "1" must be positive); tests/test_eye.py swapped-polarity case | see results |
-| DR4 | comparator offset from the HBT mismatch model | 64 separate Nx=1 inputs a side behind an RC filter | needs the cal bench with mismatch | open: the cal bench is not built |
+| DR4 | comparator offset from the HBT mismatch model | 128 separate Nx=1 inputs a side behind an RC filter (500 ohm, 3 pF) | needs the cal bench with mismatch | open: the cal bench is not built |
 | DR5 | untrimmed offset can exceed the DAC range | 4 devices a side in the post-amp; DAC step 2 mV, range +-63 mV | `cal.offset_pre_mv` against the DAC range | open: the cal bench is not built; DAC range +-64 to +-67 mV at tt, slow_cold, fast_hot (scratch operating points, schematic) |
 | DR6 | Q2 over 1.5 V VCE at fast_hot | 180 ohm collector resistor RC2, decoupled by 1.35 pF | `eye.vce_max_v` at fast_hot | see results |
 | DR7 | post-amp cascode over 1.5 V at fast_cold | VBCAS2 = VDD - 0.45 V from 100 uA in 4.5 kohm | `eye.vce_max_v` at fast_cold | see results |

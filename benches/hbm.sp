@@ -12,6 +12,9 @@
 *   vin_peak_pos_v  the same in the +1 kV run, vin_peak_neg_v in the -1 kV run
 *   vdd_peak_v      largest |V(VDD)|
 *   ib_q1_peak_ma   largest |base current| of Q1
+*   q1_dtemp_peak   largest temperature rise of Q1 in kelvin (its thermal node):
+*                   a run can complete while Q1 heats by hundreds of kelvin,
+*                   which the silicon would not survive
 * A run that stops before its end (the solver gives up) is reported as
 * hbm_stop_pos_ns or hbm_stop_neg_ns; its figures then cover only the time
 * simulated, so vin_peak_v is not printed.
@@ -40,7 +43,7 @@ rcmp CMP 0 1meg
 
 .control
 set tstop = 400e-9
-save v(pad) v(vdd) v(xrx.xtia.tia_in) @q.xrx.xtia.xq1.qnpn13g2[ib]
+save v(pad) v(vdd) v(xrx.xtia.tia_in) @q.xrx.xtia.xq1.qnpn13g2[ib] v(xrx.xtia.xq1.t)
 let complete = 1
 
 * --- +1 kV
@@ -58,12 +61,14 @@ let a = vecmax(abs(v(vdd)))
 set vdd_pos = "$&a"
 let a = vecmax(abs(@q.xrx.xtia.xq1.qnpn13g2[ib]))*1e3
 set ib_pos = "$&a"
+let a = vecmax(v(xrx.xtia.xq1.t))
+set dt_pos = "$&a"
 set complete_pos = "$&complete"
 
 * --- -1 kV
 alterparam vhbm=-1000
 reset
-save v(pad) v(vdd) v(xrx.xtia.tia_in) @q.xrx.xtia.xq1.qnpn13g2[ib]
+save v(pad) v(vdd) v(xrx.xtia.tia_in) @q.xrx.xtia.xq1.qnpn13g2[ib] v(xrx.xtia.xq1.t)
 tran 50p 400n 0 0.2n uic
 let complete = $complete_pos
 let tend = time[length(time)-1]
@@ -76,10 +81,12 @@ end
 let vin_neg = vecmax(abs(v(xrx.xtia.tia_in)))
 let vdd_neg = vecmax(abs(v(vdd)))
 let ib_neg = vecmax(abs(@q.xrx.xtia.xq1.qnpn13g2[ib]))*1e3
+let dt_neg = vecmax(v(xrx.xtia.xq1.t))
 
 let vin_pos = $vin_pos
 let vdd_pos = $vdd_pos
 let ib_pos = $ib_pos
+let dt_pos = $dt_pos
 let vin_peak = vin_pos
 if vin_neg > vin_pos
   let vin_peak = vin_neg
@@ -93,6 +100,11 @@ if ib_neg > ib_pos
   let ib_peak = ib_neg
 end
 
+let dt_peak = dt_pos
+if dt_neg > dt_pos
+  let dt_peak = dt_neg
+end
+
 if complete > 0.5
   echo "vin_peak_v = $&vin_peak"
 end
@@ -100,5 +112,6 @@ echo "vin_peak_pos_v = $&vin_pos"
 echo "vin_peak_neg_v = $&vin_neg"
 echo "vdd_peak_v = $&vdd_peak"
 echo "ib_q1_peak_ma = $&ib_peak"
+echo "q1_dtemp_peak = $&dt_peak"
 .endc
 .end

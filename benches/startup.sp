@@ -29,8 +29,15 @@ let tlast = vecmax(tb)
 let s = (tlast - 10u)*(tlast gt 10u)*1e6
 let ima = ifin*1e3
 let vdm = vdfin*1e3
-echo "settle_us = $&s"
-echo "idd_final_ma = $&ima"
-echo "vd_final_mv = $&vdm"
+* a run that stops early has no final values: it prints its stop instead
+let tend = time[length(time)-1]
+if tend < 15.99u
+  let stopus = tend*1e6
+  echo "startup_stop_us = $&stopus"
+else
+  echo "settle_us = $&s"
+  echo "idd_final_ma = $&ima"
+  echo "vd_final_mv = $&vdm"
+end
 .endc
 .end

@@ -178,17 +178,19 @@ C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=R3N w=2e-6 l=16.70e-6 model=rppd body=V
 C {lab_pin.sym} 200 270 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 200 330 0 0 {name=l78 lab=O3N}
 T {as R3P} 220 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MHP l=0.5u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MHP l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l79 lab=O3N}
 C {lab_pin.sym} 380 300 0 0 {name=l80 lab=O3P}
 C {lab_pin.sym} 420 330 0 0 {name=l81 lab=EH}
 C {lab_pin.sym} 420 300 0 0 {name=l82 lab=VSS}
 T {cross pair, MOS so that no HBT
 is driven from the other side's
-collector; wide and short for
-gm x R3 > 1: about 0.27 mV of
-hysteresis at the input (tt)} 360 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MHN l=0.5u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+collector; short for gm x R3 > 1:
+0.10 mV of hysteresis at the input
+(tt); at w = 40 um (0.28 mV) the snap
+stopped the solver at the cold
+corners (design notes)} 360 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MHN l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l83 lab=O3P}
 C {lab_pin.sym} 580 300 0 0 {name=l84 lab=O3N}
 C {lab_pin.sym} 620 330 0 0 {name=l85 lab=EH}

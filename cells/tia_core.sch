@@ -18,8 +18,11 @@ C {iopin.sym} 0 -180 0 0 {name=p5 lab=VBCAS}
 C {iopin.sym} 0 -150 0 0 {name=p6 lab=VBN}
 C {iopin.sym} 0 -120 0 0 {name=p7 lab=VBP}
 C {sg13g2_pr/rppd.sym} 100 100 0 0 {name=RIN w=10e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {R_IN 16 ohm: limits Q1's base current in an HBM zap (DR9);
-wide so that it adds little noise (0.5 nV/rtHz)} 60 150 0 0 0.2 0.2 {}
+T {R_IN 20 ohm (13 body + 2 x 3.5 contact, tt):
+limits Q1's base current in an HBM zap (DR9),
+not to a survivable level: more R_IN costs the
+bandwidth (design notes, ESD network); wide so
+that it adds little noise (0.6 nV/rtHz)} 60 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 70 0 0 {name=l1 lab=IN}
 C {lab_pin.sym} 100 130 0 0 {name=l2 lab=TIA_IN}
 C {sg13g2_pr/npn13G2.sym} 300 100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8}

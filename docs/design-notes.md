@@ -46,6 +46,37 @@ or the model.
   solution; rshunt removed. Scratch operating points then converged at all
   five corners.
 
+## Comparator (comparator, the cmp bench)
+
+- **The cmp bench stopped at the trip point** (tt, 4.13 us, "timestep too
+  small" in an input HBT, Q1P[127]) with `method=gear reltol=1e-4`. Scratch
+  runs of the same deck (schematic, tt): every comparator HBT with
+  self-heating off ran through (diagnosis only); trapezoidal integration
+  with reltol 1e-4 ran through; gear with the default reltol ran through;
+  50 fF more on O3P/O3N ran through (resolve 7.2 ns instead of 6.9). First
+  fix: the deck uses trapezoidal integration (`signoff sim ... cmp --corner
+  tt`, schematic: resolve_ns 6.91, hyst_mv 0.279, offset_mv 0.0004 with no
+  mismatch, idd_ma 0.83).
+- **The startup bench stopped at fast_cold** (10.1 us, just after the ramp,
+  "timestep too small" in the comparator's Q3N, gear, reltol 1e-4), and
+  printed a settle time from the part it had run. Scratch runs of that deck
+  (schematic, fast_cold): trapezoidal integration gave settle_us 0.070;
+  50 fF ideal capacitors on O3P and O3N with gear gave 0.071. Likely cause:
+  the hysteresis snap of
+  S3 (5 fF on O3P/O3N) is faster than the solver follows with the HBTs'
+  self-heating. Tried: (1) CHP and CHN, 50 fF MIM (cap_cmim) on O3P and
+  O3N: the cmp bench ran (resolve_ns 7.24, tt) but startup still stopped
+  at fast_cold at 10.1 us; (2) the startup deck integrating trapezoidally:
+  fast_cold ran (settle_us 0.070) but slow_cold then stopped at 10.14 us.
+  A scratch matrix of the startup deck cut at 10.6 us (schematic, five
+  corners, trapezoidal and gear): the comparator as it was stopped at
+  slow_cold (trapezoidal) and fast_cold (gear); the MIM pair stopped at
+  fast_cold (gear); ideal 50 fF and the hysteresis pair at half width
+  ran all ten. Fix: MHP and MHN at w = 20 um (gm x R3 still above 1):
+  hysteresis 0.10 mV at the input instead of 0.28, resolve_ns 6.37 (cmp
+  deck, trapezoidal, tt, scratch); the startup deck keeps gear and prints
+  startup_stop_us instead of figures when a run stops.
+
 ## PRBS7 and eye measurement (scripts/)
 
 - **Phase printed as 262.99999 ps.** Cause: latency x 1e12 in floating
@@ -78,3 +109,68 @@ Scratch runs on the schematics; hbm at tt on the whole receiver.
 - **VDD reached 2.0 V in the first ns of a 0.67 A edge.** Cause: a 200 um
   inverter PMOS is too weak while VDD is still low. Fix: 600 um, 1.72 V.
 - **sec1 80.4 fF at slow_hot with 6 PMOS pairs.** Fix: 5 pairs, 76 fF.
+- **+1 kV zap over the corners (`signoff sim ... hbm`, schematic, cells as
+  they stand, R_IN 10u/0.5u).** The +1 kV run stops at every corner with
+  Q1's thermal node 523-531 K above ambient; the solver names the
+  comparator's Q3N, but with Q1's self-heating off (diagnosis only) both
+  runs complete. A run can also complete while Q1 heats by hundreds of
+  kelvin, so the deck now prints q1_dtemp_peak as well.
+
+  | corner | +1 kV stops at | ib_q1_peak_ma | q1_dtemp_peak | vin_peak_neg_v | vdd_peak_v |
+  |---|---|---|---|---|---|
+  | tt | 6.16 ns | 215 | 523 | 8.78 | 1.26 |
+  | slow_cold | 5.77 ns | 215 | 524 | 9.14 | 1.37 |
+  | slow_hot | 5.69 ns | 214 | 531 | 9.23 | 1.31 |
+  | fast_cold | 6.65 ns | 223 | 529 | 8.32 | 1.18 |
+  | fast_hot | 6.38 ns | 223 | 527 | 8.53 | 1.12 |
+
+- **A larger R_IN trades Q1's base current against the bandwidth row.**
+  Cause: R_IN adds to the TIA's input resistance, R_IN + RF/(A+1), which
+  terminates the input line. Scratch, schematic, tt, sections as they
+  stand; hbm +1 kV run alone, ac and noise decks (R_IN with rppd's contact
+  resistance, 35 ohm um at each end):
+
+  | R_IN (w/l) | +1 kV run | Ib peak | Q1 rise | bw_ghz | irn_ua |
+  |---|---|---|---|---|---|
+  | 20 ohm (10u/0.5u) | stops 6.2 ns | 216 mA | 530 K | 11.39 | 0.408 |
+  | 40 ohm (10u/1.27u) | stops 9.2 ns | 173 mA | 524 K | 9.80 | 0.449 |
+  | 59 ohm (10u/2.0u) | stops 15.6 ns | 141 mA | 530 K | | |
+  | 75 ohm (10u/2.6u) | | | | 5.02 | 0.517 |
+  | 80 ohm (10u/2.8u) | completes | 114 mA | 415 K | | |
+  | 101 ohm (10u/3.6u) | | | | 3.46 | 0.566 |
+  | 126 ohm (2u/0.7u) | completes | 78 mA | 228 K | 2.77 | 0.607 |
+  | 330 ohm (1u/1u) | completes | 32 mA | 71 K | 1.17 | 0.933 |
+
+  30 mA needs about 330 ohm (N2 then peaks at 12.0 V), where the bandwidth
+  is 1.2 GHz. The ac and noise operating points failed in scratch with R_IN
+  at 59 ohm and above ("timestep too small" in the bias tree's QB2); the
+  figures at 75-126 ohm come from runs started from nodesets taken from the
+  tt operating point of the cells as they stand. R_IN stays 10u/0.5u.
+- **Sections rebalanced toward the PMOS diode, with narrower drains.**
+  Cause of N2 at 6-12 V: the kit's hv MOS model cards set the drain
+  junction's series resistance to 5000 l/w ohm (about 200 ohm a 10 um
+  pair at l = 0.4 um), so a section's current per fF is fixed by the kit
+  and by the drain's capacitance per um alone. Narrowing the drain stripe
+  from 0.8 um to the kit's 0.38 um inner diffusion (ad 1.9p, pd 10.76u)
+  takes a pair from 6.0 to 4.5 fF (NMOS) and from 4.2 to 3.0 fF (PMOS) at
+  0.9 V (scratch, tt). Tried (scratch, schematic):
+  - sec2 with 4 NMOS and 12 PMOS pairs (wide drains), R_IN 80 ohm, tt: N2
+    9.1 V, Ib 91 mA, Q1 +284 K; -1 kV 9.10 V on TIA_IN.
+  - both sections 8 NMOS and 12 PMOS narrow pairs, 77.9 fF each at
+    slow_hot (74.4 at fast_cold). R_IN 20 ohm, tt: the +1 kV run stops at
+    10.7 ns (163 mA, N2 6.1 V); -1 kV 8.15 V; bw 11.71 GHz, irn 0.418 uA.
+    R_IN 40 ohm: the +1 kV run completes at all five corners with 118-123 mA
+    and Q1 at +404 to +515 K, which the silicon would not survive (-1 kV:
+    7.58-8.46 V on TIA_IN, Ib under 0.7 mA); bw 9.93
+    GHz (tt), 6.55 (slow_cold), 6.26 (slow_hot), so the 7 GHz stretch is
+    lost; irn 0.463 (tt), 0.470 (slow_cold), 0.547 uA (slow_hot); the
+    fast_hot operating point failed in scratch. R_IN 80 ohm, tt: N2 7.5 V,
+    73 mA, +203 K; -1 kV 7.77 V.
+
+  Result: within 50-80 fF a section and the bandwidth row, Q1's base
+  current stays above about 70 mA. 30 mA through 40 ohm would need N2 at
+  about 2.5 V while 0.67 A flows; N2 cannot fall below VDD (1.1-1.5 V) plus
+  a diode drop, which leaves under 1 ohm for the whole network: about
+  2 mm of PMOS junction with this model (about 2200 ohm um, from the
+  80 ohm run), some 650 fF even with narrow drains.
+  Cells unchanged; the hbm row stays pending and the +1 kV run stops.

@@ -32,7 +32,49 @@ Light makes OUTP-OUTN positive; a higher DAC code makes it more positive.
 
 ## Results
 
-RESULTS_TABLE
+Spec table of `signoff run signoff/cutoffset_tia.toml`, as `.ci/run` ran it
+on a clean clone on 2026-12-22 (signoff 1.6c, five corners of
+`signoff/corners.toml`). Every figure is from the **schematic** netlists:
+nothing is drawn or extracted yet. "Worst" is the worst of the five corners
+and "Where" names it.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Transimpedance into 100 ohm differential, at 100 MHz | at least 66 | 70.084 | dBohm | slow_hot | 70.084 | 71.945 | met on the schematic |
+| -3 dB bandwidth with photodiode, pad and protection network | at least 5 | 8.7695 | GHz | slow_hot | 8.7695 | 12.584 | met on the schematic |
+| Input-referred noise current, rms, 10 MHz to 5 GHz, from .noise | at most 0.9 | 0.48135 | uA | slow_hot | 0.36934 | 0.48135 | met on the schematic |
+| Vertical eye opening about zero differential, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | at least 60 | 132.76 | mV | slow_hot | 132.76 | 161.33 | met on the schematic |
+| Residual output offset after calibration, magnitude, every sample | at most 5 |  | mV |  |  |  | not measured |
+| Clock cycles of 100 MHz from reset release to done, every sample | at most 40 |  | cycles |  |  |  | not measured |
+| Supply power, both supplies, averaged over the PRBS7 run | at most 90 | 49.816 | mW | tt | 49.816 | 49.816 | met on the schematic |
+| Largest collector-emitter voltage of any HBT over the PRBS7 run | at most 1.5 | 1.4082 | V | slow_cold | 1.2417 | 1.4082 | met on the schematic |
+| Bit errors of the PRBS7 run at the best phase, zero threshold (typical) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Bit errors of the PRBS7 run at the best phase, zero threshold | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Phase margin of the TIA feedback loop with its input network | at least 45 | 82.366 | deg | slow_hot | 82.366 | 96.85 | met on the schematic |
+| Settling after a 10 us supply ramp, laser dark | at most 2 | 0.079089 | us | slow_cold | 0.043011 | 0.079089 | met on the schematic |
+| Real-number model against the transistors: transimpedance at 100 MHz | at most 1 |  | dB |  |  |  | not measured |
+| Failed checks of the self-checking calibration bench | at most 0 |  | checks |  |  |  | not measured |
+| Outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| Violations of the routed calibration logic | at most 0 |  | violations |  |  |  | not measured |
+| Worst setup slack at 100 MHz, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Output offset before calibration, DAC at mid-code (reported) | no limit |  | mV |  |  |  | not measured (stretch) |
+| -3 dB bandwidth, stretch goal | at least 7 | 8.7695 | GHz | slow_hot | 8.7695 | 12.584 | met on the schematic (stretch) |
+| Peak TIA input voltage, unpowered, 1 kV HBM (1.5 kohm, 100 pF) into the pad, both polarities | at most 2.5 |  | V |  |  |  | not measured (stretch) |
+
+Not met or not measured, and listed in `signoff/pending`: the HBM row
+(signoff measures none of its figures, since the unpowered deck has no
+supply; the deck's own runs stop in the +1 kV zap at every corner and give
+8.3-9.2 V on TIA_IN at -1 kV), and the calibration, model, logic and flow
+rows, whose parts are not built yet.
+
+![PRBS7 eye at tt](docs/eye_tt.png)
+
+The eye at tt above is drawn by `scripts/eye_plot.py` from that run's
+`eye.dat` (schematic, tt). The comparator's own bench, which no row uses
+yet (`signoff sim signoff/cutoffset_tia.toml cmp --corner tt`, schematic,
+no mismatch): resolve_ns 6.37, hyst_mv 0.099, offset_mv 0.0006,
+idd_ma 0.83.
 
 ## Set-up and use
 
@@ -44,8 +86,8 @@ xschem, KLayout, Icarus, the IHP SG13G2 kit under PDK_ROOT, and `signoff`):
                   # and draws build/eye/eye_tt.png
     make test     # the measurement code's tests (pytest)
 
-`make eye` and `make test` need numpy, matplotlib and pytest
-(`python3 -m pip install -r requirements.txt`, which `.ci/run` does).
+Both first install the Python packages the measurement code imports
+(numpy, matplotlib, pillow, pytest: `requirements.txt`, through `make deps`).
 `bash .ci/run` is what CI runs: it installs what it uses, builds everything
 from source, runs `make test`, then `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`.

@@ -51,8 +51,10 @@ or the model.
 - **rf_w_l_swapped was not caught.** With RF's w and l exchanged zt fell to
   56.0-57.8 dBohm at four corners, but at slow_hot the faulted receiver had
   no operating point in ngspice (gmin, source stepping and transient op
-  failed; scratch runs with Q1's thermal nodeset at 3, 6, 10 and 15 K and
-  without it failed too), so zt gave no value there and signoff found no
+  failed; scratch runs with Q1's thermal nodeset at 3, 6, 10 and 15 K
+  failed too; without it gmin and source stepping failed and the scratch
+  run was stopped during the transient op), so zt gave no value there and
+  signoff found no
   item of spec:zt going from pass to fail (`.ci/run` on a clean clone,
   schematic). It stays in as a listed miss in `signoff/pending`. Added:
   cf_decimal_slip (C_F typed at 26 um for 2.6 um), which leaves the

@@ -39,7 +39,7 @@ def read_pwl(path):
 
 def test_fixed_parameters():
     assert (prbs7.UI, prbs7.T0, prbs7.EDGE_10_90) == (UI, T0, 25e-12)
-    assert (prbs7.I_ZERO, prbs7.I_ONE, prbs7.I_LEAD) == (0.0, 50e-6, 25e-6)
+    assert (prbs7.I_ZERO, prbs7.I_ONE, prbs7.I_PRE) == (0.0, 50e-6, 25e-6)
     assert prbs7.N_BITS == 381
 
 
@@ -98,9 +98,9 @@ def test_edges_direction_timing_levels(tmp_path, edge):
     t, i = read_pwl(write_inc(tmp_path, "--edge", str(edge)))
     assert np.all(np.diff(t) > 0)
     bits = prbs7.prbs7(381)
-    # lead-in at the mean, then each bit at its level mid-bit
-    lead = np.linspace(0, T0 - 20e-12, 50)
-    assert np.allclose(np.interp(lead, t, i), 25e-6, rtol=0, atol=1e-12)
+    # preamble at the mean, then each bit at its level mid-bit
+    pre = np.linspace(0, T0 - 20e-12, 50)
+    assert np.allclose(np.interp(pre, t, i), 25e-6, rtol=0, atol=1e-12)
     mid = np.interp(T0 + UI * (np.arange(381) + 0.5), t, i)
     assert np.allclose(mid, 50e-6 * bits, rtol=0, atol=1e-12)
     # every change: right direction, 10-90 % time, centred on the boundary

@@ -31,7 +31,8 @@ let i2 = ac2.vprobe#branch
 let t = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
-let t100 = tmag[40]
+* loop gain at 100 MHz: point 100 of the 100-a-decade sweep from 10 MHz
+let t100 = db(tmag)[100]
 meas ac fu when tmag=1 fall=1
 meas ac phu find tph when tmag=1 fall=1
 let pm = 180 + phu

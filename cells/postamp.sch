@@ -52,7 +52,9 @@ T {R_T 24 ohm: 10 mA from 0.28 V; no MOS tail fits under the pair (DR2)} 1660 15
 C {lab_pin.sym} 1700 70 0 0 {name=l21 lab=T}
 C {lab_pin.sym} 1700 130 0 0 {name=l22 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 100 400 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-T {wire loads (estimates)} 60 450 0 0 0.2 0.2 {}
+T {wire loads (estimates): CP, CN 10 fF, the common node of four
+pair collectors and a cascode emitter each; T 10 fF, eight emitters
+and the tail resistor} 60 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 370 0 0 {name=l23 lab=CP}
 C {lab_pin.sym} 100 430 0 0 {name=l24 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}

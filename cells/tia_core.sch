@@ -44,7 +44,7 @@ C {lab_pin.sym} 680 100 0 0 {name=l12 lab=VBP}
 C {lab_pin.sym} 720 130 0 0 {name=l13 lab=C1}
 C {lab_pin.sym} 720 100 0 0 {name=l14 lab=VDD}
 C {sg13g2_pr/rppd.sym} 900 100 0 0 {name=RC w=4e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RC 270 ohm: loop gain about 25 with Q1's gm} 860 150 0 0 0.2 0.2 {}
+T {RC 270 ohm: loop gain about 17 (24.7 dB at 100 MHz, tt) with Q1's gm} 860 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 70 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 900 130 0 0 {name=l16 lab=X}
 C {sg13g2_pr/npn13G2.sym} 1100 100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
@@ -84,7 +84,9 @@ T {C_F 10 fF: damps the loop's peaking} 2460 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2500 70 0 0 {name=l35 lab=TAP}
 C {lab_pin.sym} 2500 130 0 0 {name=l36 lab=TIA_IN}
 C {sg13g2_pr/cap_cpara.sym} 100 400 0 0 {name=CW1 model=cparasitic C=8f spiceprefix=X}
-T {wire loads (estimates)} 60 450 0 0 0.2 0.2 {}
+T {wire loads (estimates): TIA_IN 8 fF, a 30 um run from R_IN to Q1's base
+plus the feedback end; X 10 fF, Q1C's collector, RC, MB and Q2's base in one
+row; C1 5 fF and TAP 5 fF, short runs between neighbouring devices} 60 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 370 0 0 {name=l37 lab=TIA_IN}
 C {lab_pin.sym} 100 430 0 0 {name=l38 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}

@@ -46,6 +46,14 @@ or the model.
   solution; rshunt removed. Scratch operating points then converged at all
   five corners.
 
+## Benches
+
+- **The loop bench's t100_db was the linear loop gain at 25 MHz.** Cause:
+  point 40 of a sweep of 100 points a decade from 10 MHz, with no dB.
+  Fix: point 100 (100 MHz), in dB: 24.7 dB at tt (`signoff sim ... loop
+  --corner tt`, schematic). The loop-gain figures of 12.6-21 quoted above
+  came from the old line (linear, 25 MHz); the gain is flat there.
+
 ## Planted faults (tests/faults/)
 
 - **rf_w_l_swapped was not caught.** With RF's w and l exchanged zt fell to

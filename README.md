@@ -33,7 +33,8 @@ Light makes OUTP-OUTN positive; a higher DAC code makes it more positive.
 ## Results
 
 Spec table of `signoff run signoff/cutoffset_tia.toml`, as `.ci/run` ran it
-on a clean clone of commit f88f17a on 2026-12-22 (signoff 1.6c, five corners of
+on a clean clone of commit f88f17a on 2026-12-22, and again at commit 4bdb154
+with the same table (signoff 1.6c, five corners of
 `signoff/corners.toml`). Every figure is from the **schematic** netlists:
 nothing is drawn or extracted yet. "Worst" is the worst of the five corners
 and "Where" names it.

@@ -35,6 +35,24 @@ build/stim/prbs7.inc: scripts/prbs7.py
 	@mkdir -p build/stim
 	$(PYTHON) scripts/prbs7.py --out $@
 
+# Layout: the KLayout scripts in layout/ draw esd_sec1, esd_sec2 and tia_core
+# with the kit's PCells into build/gds/CELL.gds (never committed);
+# `make layout-plot` redraws docs/tia_core_layout.png from the GDS.
+LAYOUT_CELLS := esd_sec1 esd_sec2 tia_core
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+  PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache GDS_DIR=build/gds
+.PHONY: layout layout-plot
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/common.py layout/esd_section.py
+	@mkdir -p build/gds build/pycache
+	@rm -f $@
+	$(KLAYOUT_ENV) klayout -zz -r $< > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	@if grep -q 'ERROR' build/gds/$*.log || [ ! -s $@ ]; then cat build/gds/$*.log; rm -f $@; exit 1; fi
+
+layout-plot: build/gds/tia_core.gds
+	$(KLAYOUT_ENV) klayout -zz -r layout/plot.py -rd gds=$< -rd png=docs/tia_core_layout.png -rd width=900
+
 # The Python packages the measurement code imports (requirements.txt),
 # installed once; the stamp is redone when the list changes.
 deps: build/.deps

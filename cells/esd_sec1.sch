@@ -8,7 +8,8 @@ T {esd_sec1: one section of the distributed ESD line. A dual diode from the drai
 sg13_hv devices: the PMOS drain-N-well diode conducts IO -> VDD (pulses above VDD, into the rail clamp),
 the NMOS drain-substrate diode conducts VSS -> IO (pulses below VSS). Gate and source sit on the rail, so
 both are off in use; beyond the rail each also conducts as a diode-connected MOS.
-Budget 50-80 fF at 0.9 V on IO: MN 48 + MP 21 + wire 4 = 73 fF (tt, AC; 76 at slow_hot). sec1 is nearer the pad and takes
+Budget 50-80 fF at 0.9 V on IO: MN 48 + MP 21 = 69 fF on this schematic (tt, AC). Drawn by layout/esd_sec1.py,
+the extracted cell gives 75-81 fF over the corners (78 at tt), wiring included. sec1 is nearer the pad and takes
 the larger share of the HBM current: it gets the larger share of the budget.} -40 -330 0 0 0.25 0.25 {}
 C {iopin.sym} -40 -140 0 0 {name=p1 lab=IO}
 C {iopin.sym} -40 -110 0 0 {name=p2 lab=VDD}
@@ -32,8 +33,3 @@ C {lab_pin.sym} 620 30 0 0 {name=l7 lab=IO}
 C {lab_pin.sym} 620 0 0 0 {name=l8 lab=VDD}
 T {MP: 5 finger pairs drawn like MN (same drain stripe, l = 0.4u minimum).
 5 pairs (50 um): 21 fF at 0.9 V (N-well bias 1.6 V).} 500 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CW model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l9 lab=IO}
-C {lab_pin.sym} 1000 30 0 0 {name=l10 lab=VSS}
-T {CW: estimated wire load of the section's IO
-strap (drain metal to the line), 4 fF.} 920 60 0 0 0.2 0.2 {}

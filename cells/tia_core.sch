@@ -8,7 +8,8 @@ T {tia_core: npn13G2 shunt-feedback TIA. Q1 (common emitter) with cascode Q1C in
 OUT joins FB outside the cell (rx_top), so that a bench can open the loop there;
 FB -> RLS (bypassed by CLS) -> TAP -> RF -> TIA_IN closes the loop. MB, an hv PMOS bleed into the cascode
 emitter, carries most of Ic1 so that RC sets the loop gain with little DC drop (DR1).
-DC at tt: TIA_IN = TAP = 0.84 V, X = 1.94 V, OUT = 1.12 V; Ic1 3.9 mA (bleed 1.9), Q2 1.9 mA.} 0 -500 0 0 0.3 0.3 {}
+DC at tt: TIA_IN = TAP = 0.84 V, X = 1.94 V, OUT = 1.12 V; Ic1 3.9 mA (bleed 1.9), Q2 1.9 mA.
+Drawn by layout/tia_core.py: its wire loads come from the extracted layout (no estimates here).} 0 -500 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -300 0 0 {name=p1 lab=IN}
 C {iopin.sym} 0 -270 0 0 {name=p2 lab=OUT}
 C {iopin.sym} 0 -90 0 0 {name=p8 lab=FB}
@@ -83,18 +84,3 @@ C {sg13g2_pr/cap_cmim.sym} 2500 100 0 0 {name=CF model=cap_cmim w=2.6e-6 l=2.6e-
 T {C_F 10 fF: damps the loop's peaking} 2460 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2500 70 0 0 {name=l35 lab=TAP}
 C {lab_pin.sym} 2500 130 0 0 {name=l36 lab=TIA_IN}
-C {sg13g2_pr/cap_cpara.sym} 100 400 0 0 {name=CW1 model=cparasitic C=8f spiceprefix=X}
-T {wire loads (estimates): TIA_IN 8 fF, a 30 um run from R_IN to Q1's base
-plus the feedback end; X 10 fF, Q1C's collector, RC, MB and Q2's base in one
-row; C1 5 fF and TAP 5 fF, short runs between neighbouring devices} 60 450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 370 0 0 {name=l37 lab=TIA_IN}
-C {lab_pin.sym} 100 430 0 0 {name=l38 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 370 0 0 {name=l39 lab=X}
-C {lab_pin.sym} 300 430 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 400 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 370 0 0 {name=l41 lab=C1}
-C {lab_pin.sym} 500 430 0 0 {name=l42 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 400 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 700 370 0 0 {name=l43 lab=TAP}
-C {lab_pin.sym} 700 430 0 0 {name=l44 lab=VSS}

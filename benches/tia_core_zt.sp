@@ -1,0 +1,32 @@
+* tia_core alone: transimpedance at 100 MHz from a stand-in 50 ohm source.
+* The core with OUT and FB joined (as in rx_top), biased by bias_tree from
+* the 100 uA bench reference, OUT loaded as in rx_top: ref_lpf, the
+* post-amp with its 100 ohm differential load, and 10 fF of wire.
+* The source stands in for the ESD line: 50 ohm, AC-coupled through 1 nF so
+* that the core keeps its own operating point. zt = |V(OUT) / I(IN)|.
+.include build/netlists/bias_tree.spice
+.include build/netlists/ref_lpf.spice
+.include build/netlists/postamp.spice
+vdd vdd 0 {vdd}
+iref vdd iref dc 100u
+rref vdd iref 10meg
+xbias iref vbn vbp vbcas vbcas2 vdd 0 bias_tree
+vs src 0 dc 0 ac 1
+rs src a 50
+cb a in 1n
+xtia in out out vdd 0 vbcas vbn vbp tia_core
+xw out 0 cparasitic c=10f
+xlpf out ref sig 0 ref_lpf
+xpa ref sig outp outn vdd 0 vbn vbcas2 postamp
+rload outp outn 100
+* Q1's temperature rise as a starting guess (see the receiver's decks)
+.nodeset v(xtia.xq1.t)=6
+.control
+op
+ac dec 20 1e7 1e9
+let iin = (v(src) - v(a)) / 50
+let zt = db(v(out) / iin)
+meas ac zt100 find zt at=1e8
+echo "zt_dbohm = $&zt100"
+.endc
+.end

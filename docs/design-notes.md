@@ -197,3 +197,68 @@ Scratch runs on the schematics; hbm at tt on the whole receiver.
   2 mm of PMOS junction with this model (about 2200 ohm um, from the
   80 ohm run), some 650 fF even with narrow drains.
   Cells unchanged; the hbm row stays pending and the +1 kV run stops.
+
+## Layout (esd_sec1, esd_sec2, tia_core; layout/*.py)
+
+Drawn with the kit's PCells by `make layout`; checked with `signoff run
+signoff/esd_sec1.toml` (and esd_sec2, tia_core): zero DRC errors in the
+kit's deck and an LVS match for all three. Figures below are from those
+runs and from `signoff sim`, on the extracted layout unless marked
+schematic.
+
+- **Guard rings drawn beside the arrays, not round them (first DRC run of
+  esd_sec1: 20 rule groups).** Cause: the array routine returned its box as
+  (x1, x2, y1, y2) and the ring routine read (x1, y1, x2, y2). Fix: one box
+  order; the rings' four tap PCells overlap at the corners, with lengths
+  of 0.32 + 0.34 n um so that their contacts coincide there.
+- **Min. area of Metal2-Metal4 (M2.d, M3.d, M4.d) under the stacks to
+  TopMetal1, and Via2 off the 5 nm grid.** Cause: one via a level gave
+  pads under 0.144 um2; stacks centred in boxes with half-grid centres
+  (the npn13G2's emitter strap). Fix: 2 x 2 vias below TopVia1, every
+  metal of a stack drawn over its box, placements snapped to 5 nm.
+- **NBL.b (nBuLay notch) at MB's ntap bus.** Cause: the N-well drawn over
+  MB and its tap stopped 0.07 um short of the PCell's own well, and the
+  deck grows an nBuLay from the well (shrunk 1.495, grown 0.495 um), which
+  then had a notch against the ntap1's drawn nBuLay. Fix: well and thick
+  oxide take the PCell's extent.
+- **M1.b and M2.b notches.** Cause: the ptap bus metal 0.07 um narrower
+  than the ptap1's own; C_F's TopMetal1 stack pad hanging below the TAP
+  trunk between MT's drain straps. Fix: the bus metal matches the tap's;
+  the stack moved beside C_F onto its own Metal2 column.
+- **TM1.a at C_F.** Cause: the TopMetal1 arm from C_F's upper plate met the
+  plate below its top edge, a neck under 1.64 um. Fix: the arm spans the
+  plate's top 1.64 um.
+- **The rf_w_l_swapped fault's layout shorted OUT to FB.** Cause: R_LS was
+  placed at RF's height, so with RF 1 um long its FB stack landed on Q2's
+  emitter strap (found with the patched copy's `signoff run ... --only
+  drc,lvs`). Fix: R_LS sits on the TAP trunk, C_F at a fixed place, RF and
+  R_IN to its left; both circuit faults' layouts are DRC-clean and match
+  their patched schematics.
+- **Wiring against the old estimates.** The sections' IO carries 23 fF of
+  wiring in esd_sec1 (Magic: 7.5 fF to VDD, 15.1 fF to VSS) and 19 fF in
+  esd_sec2, against the 4 fF once estimated; the drain metal (0.8 um stripes, Metal2 straps, a
+  3 um Metal2/Metal3 bus) is kept for the HBM current. Section capacitance
+  at 0.9 V (cap bench, five corners): esd_sec1 74.9-80.8 fF (77.6 at tt),
+  esd_sec2 61.5-66.5 fF (63.8 at tt); the schematics without wire loads
+  give 66.5-71.7 and 54.9-59.2 fF. The extracted figure is less than
+  schematic plus wiring; not resolved here: the extracted devices carry
+  pre_layout = 0, which shortens the kit model's gate overlap (lov), a
+  likely part of it.
+  esd_sec1 at slow_hot is 0.8 fF over the 80 fF figure in its schematic's
+  budget text. tia_core (Magic, total to all nets): TIA_IN 6.1 fF
+  (estimate 8), X 6.2 fF (10), C1 38.6 fF (5: MB's drain straps beside its
+  source straps and gates), TAP 84 fF (5: MT's 20 drain straps; TAP also
+  carries CLS, 5.4 pF).
+- **Core's transimpedance (zt bench: 50 ohm AC-coupled source, bias_tree,
+  OUT loaded by ref_lpf and the post-amp).** 61.0-62.4 dBohm over the five
+  corners, schematic and extracted within 0.02 dB.
+- **Receiver at tt with the three cells extracted** (`signoff sim
+  signoff/cutoffset_tia.toml ac|noise --corner tt`; the other cells
+  schematic): zt 71.44 dBohm, bw 11.59 GHz, irn 0.410 uA. All schematic,
+  without the removed wire estimates: 71.43 dBohm, 11.61 GHz, 0.400 uA.
+  Other corners not run here.
+- **Q1's thermal nodeset in the tia_core bench.** With the extracted core,
+  signoff writes `.nodeset v(xtia.xq1.t)` as `v(xtia.xq1_t)`, which
+  ngspice ignores (a warning); the operating point converged at all five
+  corners without it. In the receiver's decks the name
+  `xrx.xtia.xq1.t` was kept.

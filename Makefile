@@ -13,7 +13,10 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 PYTHON ?= python3
 
 # PDK is set for xschem's rc file, which picks the kit by it; the undo
-# setting keeps parallel runs from sharing a file in ~/.xschem.
+# setting keeps parallel runs from sharing a file in ~/.xschem. Each run
+# gets a HOME of its own in build/: xschem writes its folder ~/.xschem on
+# a first start, and parallel first starts in one empty HOME raced there
+# (one run in eight exited 1 with no message and no netlist).
 XSCHEM = PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem \
   --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -n -s -q -x
 
@@ -23,9 +26,9 @@ all: netlists stim
 netlists: $(NETLISTS)
 
 build/netlists/%.spice: cells/%.sch $(wildcard cells/sym/*.sym)
-	@mkdir -p build/netlists $(HOME)/.xschem
+	@mkdir -p build/netlists build/xhome/$*/.xschem
 	@rm -f $@
-	$(XSCHEM) -o $(CURDIR)/build/netlists -N $*.spice $< > build/netlists/$*.log 2>&1
+	HOME=$(CURDIR)/build/xhome/$* $(XSCHEM) -o $(CURDIR)/build/netlists -N $*.spice $< > build/netlists/$*.log 2>&1
 	@if grep -qiE 'not found|error' build/netlists/$*.log; then cat build/netlists/$*.log; rm -f $@; exit 1; fi
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 

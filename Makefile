@@ -5,6 +5,8 @@
 #   make test       the measurement code's tests
 #   make eye        the receiver at tt: eye figures and build/eye/eye_tt.png
 #   make signoff    signoff run on every configuration in signoff/
+#   make crossings  the shortest benches at the crossings of the specification's
+#                   ranges (benches/crossings.toml), once, outside CI
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -20,7 +22,7 @@ PYTHON ?= python3
 XSCHEM = PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem \
   --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -n -s -q -x
 
-.PHONY: all deps netlists stim test eye signoff clean
+.PHONY: all deps netlists stim test eye signoff crossings clean
 all: netlists stim
 
 netlists: $(NETLISTS)
@@ -75,6 +77,15 @@ eye: deps netlists stim
 signoff: netlists stim
 	@for c in signoff/*.toml; do case $$c in *.limits.toml|*/corners.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+# Never run by CI: benches/crossings.toml is outside signoff/. The figures
+# are kept in docs/design-notes.md (Crossings). The eye, the longest bench,
+# runs at the two supply crossings alone (the HBT VCE row at 2.625 V, the
+# eye at 2.375 V and 85 C).
+CROSSINGS := slow_cold_hv,fast_hot_lv,fast_rcwcs_cold,fast_rcwcs_hot,slow_rcbcs_cold,slow_rcbcs_hot
+crossings: netlists stim
+	signoff sim benches/crossings.toml ac loop startup cmp cal -j 3 --corner $(CROSSINGS) --out build/crossings
+	signoff sim benches/crossings.toml eye -j 2 --corner slow_cold_hv,fast_hot_lv --out build/crossings-eye
 
 clean:
 	rm -rf build

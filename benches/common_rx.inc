@@ -11,8 +11,15 @@ iref vdd iref dc 100u
 rref vdd iref 10meg
 * 100 ohm differential load (the next chip's termination)
 rload outp outn 100
-* Starting guess for the operating point (it moves no solution): Q1's
-* temperature rise, about 6 K at 3.9 mA (its thermal node, in kelvin).
-* From 0 K, gmin and source stepping lost Q1's self-heating inside the
-* TIA loop at some corners (see docs/design-notes.md).
-.nodeset v(xrx.xtia.xq1.t)=6
+* Starting guess for the operating point (it moves no solution). From the
+* all-zero start the first Newton step put IREF, fed by 100 uA into
+* 10 Mohm, near 1 kV; the kit's MOS models step without limits, so the
+* mirrors drove the HBTs far from any operating point, the self-heating
+* HBTs returned a NaN temperature and the solve failed on some corners,
+* sections and mismatch samples (docs/design-notes.md, Operating point).
+* Here the nets that every deck including this file has at its top: IREF
+* (MN0's gate, about 1 V at 100 uA) and the output common mode (VDD less
+* 6 mA in 50 ohm). benches/guess_xrx.inc adds the receiver's inner nets
+* for the decks that instantiate it as xrx; the loop deck guesses them
+* under its own names.
+.nodeset v(iref)=1 v(outp)={vdd-0.35} v(outn)={vdd-0.35}

@@ -8,6 +8,7 @@
 .include spice/rx_top.spice
 .include build/stim/prbs7.inc
 .include benches/common_rx.inc
+.include benches/guess_xrx.inc
 * photodiode current: the PRBS7 PWL from VPD into the pad (anode)
 xpd vpd pad pd_prbs7
 * CMP drives one logic input: 5 fF of gate and wire

@@ -11,10 +11,12 @@
 *   vin_peak_v      largest |V(TIA_IN) - V(VSS)|, TIA_IN being Q1's base
 *   vin_peak_pos_v  the same in the +1 kV run, vin_peak_neg_v in the -1 kV run
 *   vdd_peak_v      largest |V(VDD)|
-*   ib_q1_peak_ma   largest |base current| of Q1
-*   q1_dtemp_peak   largest temperature rise of Q1 in kelvin (its thermal node):
-*                   a run can complete while Q1 heats by hundreds of kelvin,
-*                   which the silicon would not survive
+*   ib_q1_peak_ma   largest |base current| of Q1, over both runs
+*   ib_q1_peak_pos_ma, ib_q1_peak_neg_ma   the same in the +1 kV and the -1 kV run
+*   q1_dtemp_peak   largest temperature rise of Q1 in kelvin (its thermal node),
+*                   over both runs: a run can complete while Q1 heats by
+*                   hundreds of kelvin, which the silicon would not survive
+*   q1_dtemp_pos, q1_dtemp_neg   the same in the +1 kV and the -1 kV run
 * A run that stops before its end (the solver gives up) is reported as
 * hbm_stop_pos_ns or hbm_stop_neg_ns; its figures then cover only the time
 * simulated, so vin_peak_v is not printed.
@@ -112,6 +114,10 @@ echo "vin_peak_pos_v = $&vin_pos"
 echo "vin_peak_neg_v = $&vin_neg"
 echo "vdd_peak_v = $&vdd_peak"
 echo "ib_q1_peak_ma = $&ib_peak"
+echo "ib_q1_peak_pos_ma = $&ib_pos"
+echo "ib_q1_peak_neg_ma = $&ib_neg"
 echo "q1_dtemp_peak = $&dt_peak"
+echo "q1_dtemp_pos = $&dt_pos"
+echo "q1_dtemp_neg = $&dt_neg"
 .endc
 .end

@@ -18,6 +18,10 @@ iprobe 0 tout dc 0 ac 0
 xlpf tout ref sig 0 ref_lpf
 xpa ref sig outp outn vdd 0 vbn vbcas2 postamp
 xw_tout tout 0 cparasitic c=10f
+* Starting guess for the operating point on this deck's own nets (the
+* receiver's decks guess the same nets inside rx_top)
+.nodeset v(vbn)=0.93 v(vbp)={vdd-1.05} v(vbcas)=1.7 v(vbcas2)={vdd-0.47}
++ v(n2)=0.82 v(tout)=1.13 v(fb)=1.13 v(ref)=1.13 v(sig)=1.13
 .control
 op
 ac dec 100 1e7 1e11

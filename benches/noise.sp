@@ -4,6 +4,7 @@
 * input-referred spectrum (the architecture, Measurements).
 .include spice/rx_top.spice
 .include benches/common_rx.inc
+.include benches/guess_xrx.inc
 ipd vpd pad dc 25u ac 1
 * CMP drives one logic input: 5 fF of gate and wire
 ccmp cmp 0 5f

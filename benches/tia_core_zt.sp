@@ -19,8 +19,11 @@ xw out 0 cparasitic c=10f
 xlpf out ref sig 0 ref_lpf
 xpa ref sig outp outn vdd 0 vbn vbcas2 postamp
 rload outp outn 100
-* Q1's temperature rise as a starting guess (see the receiver's decks)
-.nodeset v(xtia.xq1.t)=6
+* Starting guess for the operating point on this deck's own nets, as in the
+* receiver's decks (benches/common_rx.inc, spice/rx_top.spice)
+.nodeset v(iref)=1 v(vbn)=0.93 v(vbp)={vdd-1.05} v(vbcas)=1.7
++ v(vbcas2)={vdd-0.47} v(in)=0.82 v(out)=1.13 v(ref)=1.13 v(sig)=1.13
++ v(outp)={vdd-0.35} v(outn)={vdd-0.35}
 .control
 op
 ac dec 20 1e7 1e9

@@ -6,8 +6,9 @@ S {}
 E {}
 T {postamp: cascoded npn13G2 differential pair, 50 ohm back-terminating loads, into 100 ohm differential.
 INP (REF) high makes OUTN fall: with SIG on INN, light (SIG falls) makes OUTP-OUTN positive (DR3).
-Each side is 4 separate Nx=4 devices (no m=): 4 mismatch draws a side (DR5). Tail: R_T (rppd) from the
-tail node (0.28 V): it sets 10 mA as V_LS / R_T, both rppd, so it tracks the TIA's level shift (DR2).} 0 -500 0 0 0.3 0.3 {}
+Each side is 4 separate Nx=4 devices (no m=): 4 mismatch draws a side (DR5). Tail: MT, an hv NMOS mirror of
+VBN (11 mA), whose current the input common mode does not set: a 25 uA mean lowers TIA_OUT and the tail node
+by about 25 mV, which moved an rppd tail's current by 8% and a dark trim by 6% of the offset (DR17).} 0 -500 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -300 0 0 {name=p1 lab=INP}
 C {iopin.sym} 0 -270 0 0 {name=p2 lab=INN}
 C {iopin.sym} 0 -240 0 0 {name=p3 lab=OUTP}
@@ -47,14 +48,19 @@ C {lab_pin.sym} 1300 130 0 0 {name=l18 lab=OUTP}
 C {sg13g2_pr/rppd.sym} 1500 100 0 0 {name=RLN w=10e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 70 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 1500 130 0 0 {name=l20 lab=OUTN}
-C {sg13g2_pr/rppd.sym} 1700 100 0 0 {name=RT w=20e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {R_T 24 ohm: 10 mA from 0.28 V; no MOS tail fits under the pair (DR2)} 1660 150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1700 70 0 0 {name=l21 lab=T}
-C {lab_pin.sym} 1700 130 0 0 {name=l22 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 100 0 0 {name=MT l=1u w=2500u ng=250 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail 2500/1 at VBN: 125 x the reference diode (20/1, 100 uA) gives 11 mA with the tail node
+at 0.28-0.30 V, the knee of its output curve (95% of its 0.5 V current, 190 ohm there at tt,
+about 1.3% for the 25 mV that light takes off the tail node, against 8% for the 27 ohm rppd
+it replaces); L = 1 um as the reference, for the mirror ratio over the corners} 1660 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 70 0 0 {name=l21 lab=T}
+C {lab_pin.sym} 1680 100 0 0 {name=l22 lab=VBN}
+C {lab_pin.sym} 1720 130 0 0 {name=l29 lab=VSS}
+C {lab_pin.sym} 1720 100 0 0 {name=l30 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 100 400 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 T {wire loads (estimates): CP, CN 10 fF, the common node of four
 pair collectors and a cascode emitter each; T 10 fF, eight emitters
-and the tail resistor} 60 450 0 0 0.2 0.2 {}
+and the tail's drain} 60 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 370 0 0 {name=l23 lab=CP}
 C {lab_pin.sym} 100 430 0 0 {name=l24 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}

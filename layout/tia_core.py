@@ -27,7 +27,8 @@ RC_W, RC_L = 4.0, 4.0          # collector load of the cascode (rppd)
 RC2_W, RC2_L = 4.0, 2.6        # Q2's collector drop (rppd)
 RLS_W, RLS_L = 4.0, 2.2        # level shift (rppd)
 CC2_W = 30.0                   # Q2's collector decoupling (cmim)
-CLS_W = 60.0                   # level-shift bypass (cmim)
+CLS_W, CLS_N = 74.0, 4         # level-shift bypass: 4 cmim in a row, 33 pF
+                               # (the kit allows 5625 um2 a MIM device)
 NX = 8                         # emitters of Q1, Q1C and Q2
 MB_W, MB_L, MB_NG = 300.0, 0.5, 30   # bleed (pmosHV)
 MT_W, MT_L, MT_NG = 400.0, 1.0, 40   # TAP sink (nmosHV)
@@ -200,6 +201,15 @@ c.box("Metal2", ls_b[0], trunk[1], ls_b[2], ls_b[3])
 cl_x = max(trunk[2], q2x + NB[2] + 1.0) + 4.0
 cl_y = my - 2.0
 cl_m5, cl_tm = cmim(CLS_W, cl_x, cl_y)
+# the other CLS devices to its right, plates joined across the gaps:
+# lower plates (TAP) on Metal5, upper plates (FB) on TopMetal1
+pm5, ptm = cl_m5, cl_tm
+for k in range(1, CLS_N):
+    pitch = (cl_m5[2] - cl_m5[0]) + 3.0
+    m5k, tmk = cmim(CLS_W, cl_x + k * pitch, cl_y)
+    c.box("Metal5", pm5[2] - 0.5, m5k[1], m5k[0] + 0.5, m5k[3])
+    c.box("TopMetal1", ptm[2] - 0.5, tmk[1], tmk[0] + 0.5, tmk[3])
+    pm5, ptm = m5k, tmk
 # TAP: the trunk on to CLS's lower plate
 t5 = (trunk[2] - 1.5, trunk[1], cl_m5[0] + 0.3, trunk[3])
 c.box("Metal2", trunk[2] - 1.5, trunk[1], t5[2], trunk[3])

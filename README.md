@@ -9,13 +9,13 @@ the input-referred noise current, at most 0.9 uA rms over 5 GHz, behind a fully
 ESD-protected pad.
 
 The pad, the photodiode (100 fF) and two protection sections split by two
-off-core inductors (1 nH, Q = 10 at 5 GHz) form an artificial line into the
+off-core inductors (1.5 and 2.0 nH, Q = 10 at 5 GHz) form an artificial line into the
 TIA instead of one lumped capacitance: the pad's capacitance is counted in the
 network.
 
 ```
  PD: anode on the pad,   off-core          off-core
- cathode on VPD          L1 (1 nH, Q10)    L2 (1 nH, Q10)
+ cathode on VPD          L1 (1.5 nH, Q10)  L2 (2.0 nH, Q10)
  I_pd || 100 fF --[pad 35 fF]--+---LLLL---+---LLLL---+--R_IN--> TIA_IN (Q1 base)
                                PAD     esd_sec1    esd_sec2 (N2)
  rail_clamp VDD-VSS (RC-triggered sg13_hv NMOS, 6.6 mm)
@@ -108,7 +108,8 @@ the one list of what is not met or not built yet; CI prints it.
 |---|---|
 | `cells/*.sch` | leaf cells, xschem schematics; `make netlists` writes `build/netlists/CELL.spice` |
 | `spice/rx_top.spice` | the receiver: leaf cells, pad and the off-core inductors (hand-written) |
-| `benches/*.sp` | ngspice decks: ac, noise, eye, loop, startup, hbm, cmp |
+| `benches/*.sp` | ngspice decks: ac, noise, eye, loop, startup, hbm, cmp, cal |
+| `benches/crossings.toml` | the crossings of the specification's ranges, run once outside CI by `make crossings` |
 | `scripts/prbs7.py`, `scripts/eye.py`, `scripts/eye_plot.py` | PRBS7 stimulus, eye measurement, eye plot |
 | `tests/` | tests of the measurement code; `tests/faults/` planted faults |
 | `signoff/` | locked rows and corners, the project's configuration, the pending list |

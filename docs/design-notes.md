@@ -46,6 +46,101 @@ or the model.
   solution; rshunt removed. Scratch operating points then converged at all
   five corners.
 
+## Operating point (benches/common_rx.inc)
+
+- **The receiver's operating point came and went with 3 ohm of inductor
+  series resistance (design review DR10).** What the scratch runs show
+  (ngspice-45, the ac deck with only `op`, schematic unless named):
+  - Every run of the receiver prints "The temperature limiting function
+    received NaN" once. One npn13G2 alone reproduces it: with no current
+    and a collector-emitter voltage (collector at 2.5 V, base and emitter
+    at 0 V), the kit's VBIC with self-heating hands ngspice a NaN
+    temperature, and the op needs gmin stepping even for that one device;
+    a single diode-connected npn13G2 fed from a resistor converges in the
+    first iteration with no message. ngspice's temperature limiting
+    replaces only the first NaN of a run with 0 (it prints once), so a
+    later one reaches the solution and the continuation step that met it
+    fails.
+  - With the first cut's settings (nodeset of Q1's thermal node, the
+    direct Newton iteration first), the direct iteration never converged
+    and every dynamic and true gmin stepping failed; the operating point
+    then rested on source stepping, which failed with the larger sections
+    (esd_sec1 NMOS m=32 / PMOS m=20, esd_sec2 12/10, L1 = L2 = 1.3 nH, tt:
+    2 min 38 s, then "Transient op failed ... trouble with
+    xrx.xbias.xqb2"), and with the level shifters or the rail clamp left
+    out. Self-heating off in QB1 and QB2 alone (diagnosis only) did not
+    mend that case; off in Q1 alone, Q1C alone or Q2 alone changed which
+    cases failed. A start-up resistor into the VBCAS stack (26 kohm from
+    VDD) converged the larger sections but lost tt at 25 uA.
+  - The Q1 nodeset itself was part of the trouble: without it, and with
+    the direct iteration skipped (`.option noopiter`, so the solve starts
+    with dynamic gmin stepping from zero), the matrix below converged
+    every case. Tried and not taken: gmin stepping skipped (gminsteps=0:
+    7 of 17 cases converged), optran from a supply ramp (2 of 17, and the
+    ramp left Zt 3 dB low), rshunt, gmin 1e-11, srcsteps 50, pivrel,
+    KLU.
+
+  Matrix (scratch runs of the ac deck, `op` then the AC sweep, schematic
+  cells of the first cut, `noopiter`, no nodeset; seconds a run, one
+  ngspice thread):
+
+  | corner | first cut, 25 uA | first cut, dark | larger sections, L1 = L2 = 1.3 nH, dark | larger sections, 1.0 nH / 1.3 nH, 25 uA |
+  |---|---|---|---|---|
+  | tt | 14.7 s | 14.6 s | 13.7 s | 13.9 s / 10.9 s |
+  | slow_cold | 12.4 s | 7.7 s | 4.5 s | |
+  | slow_hot | 4.5 s | 5.3 s | 4.5 s | |
+  | fast_cold | 2.8 s | 3.4 s | 3.4 s | |
+  | fast_hot | 11.1 s | 10.5 s | 10.1 s | |
+
+  All 17 converged. The same 17 decks with the first cut's settings (direct
+  iteration, Q1 nodeset) converged 12 within a minute; tt dark, tt with
+  the larger sections (three cases) and fast_cold with the larger
+  sections did not.
+
+  `noopiter` was not enough on mismatch samples (`signoff sim ... ac
+  --samples 6` and the same deck dark, a clone with the three drawn cells
+  extracted): tt failed on samples 1, 2 and 6 at 25 uA and on sample 2
+  dark, slow_cold on sample 5 dark (gmin and source stepping fail, then
+  the transient op: about 90 s each); the eye deck lost its operating
+  point at slow_hot. Diagnosis on sample 1 at tt: the comparator's
+  self-heating off, the comparator left out, or the TIA's self-heating off
+  (diagnosis only) converged; resistors across the comparator's stage
+  outputs (one of four failing decks), a 50 ohm collector feed for its
+  followers and the option variants above did not.
+  - **Cause found next: the bench reference.** A deck of the line, the
+    TIA, the bias tree and the reference low-pass alone converged in the
+    direct iteration; adding only a 1.2 V source with a 100 kohm load (no
+    coupling but the matrix) made the direct iteration and both gmin
+    steppings fail. The same deck with a nodeset of the top-level net IREF
+    at 1 V converged in the direct iteration with no NaN message. IREF is
+    fed by 100 uA into 10 Mohm and MN0, whose conductance is nil at zero
+    bias: the first Newton step put it near 1 kV, and the kit's MOS
+    models (PSP through OSDI) take that step without limiting, so every
+    mirror (MB 300 um, MT 400 um, the DAC's sinks) drove the HBTs far from
+    any operating point.
+  - **Fix:** starting guesses on nets that every deck names in the same
+    hierarchy: IREF, OUTP and OUTN at the top of each receiver deck
+    (benches/common_rx.inc), the bias lines, the TIA's input and output
+    and the reference low-pass inside rx_top (spice/rx_top.spice, so the
+    names hold in any deck that instantiates it), the same nets at the
+    top of the loop deck and the core's own bench; no nodeset names a
+    device's inner node, and `noopiter` is not kept. On the twelve tt
+    mismatch decks above (six samples, 25 uA and dark): `noopiter` 8 of
+    12, the nodesets 12 of 12, 3-17 s each.
+  - **Still open: mismatch samples after the resizing.** With the ESD
+    line of the third attempt and the post-amp's MOS tail (below),
+    `signoff sim ... ac --samples 6` converged at tt on 4 of 6 samples
+    and at slow_cold on 5 of 6, the dark deck on 3 of 6 and 4 of 6; with
+    the rppd tail put back (scratch), tt converged on 5 of 6. The nominal
+    corners converge. Listed in `signoff/pending` (op-mismatch).
+
+- **rf_w_l_swapped is caught now.** With `noopiter` the faulted receiver
+  (RF drawn and netlisted with w and l exchanged) has an operating point
+  at every corner: zt 55.2 (slow_hot), 56.97 (tt), 57.15 (slow_cold),
+  57.81 (fast_cold), 55.98 dBohm (fast_hot), 5-19 s a run (`signoff sim
+  ... ac` on a patched clone, tia_core and the sections extracted), all
+  under the 66 dBohm row.
+
 ## Benches
 
 - **The loop bench's t100_db was the linear loop gain at 25 MHz.** Cause:
@@ -198,6 +293,108 @@ Scratch runs on the schematics; hbm at tt on the whole receiver.
   80 ohm run), some 650 fF even with narrow drains.
   Cells unchanged; the hbm row stays pending and the +1 kV run stops.
 
+- **The line sized as one ladder: three attempts at the hbm stretch row
+  (DR12, DR15).** The pad node (135 fF), L1, esd_sec1, L2, esd_sec2 and the
+  TIA's input resistance form one singly terminated low-pass ladder driven
+  by the photodiode current. The ac deck now prints rin_ohm (the
+  admittance at N2 from L2's current): 70.5 ohm at tt with the first cut,
+  and 63.3 (tt), 77.7 (slow_hot) ohm once the R_LS doublet was moved (next
+  item); the ladder was sized against those, not the 61-107 ohm of the
+  first estimate. Each section is NMOS and PMOS finger pairs (w = 10 um,
+  minimum L) round a 0.38 um drain stripe: 4.5 fF an NMOS pair and 3.0 fF
+  a PMOS pair at 0.9 V (cap bench, schematic, tt: 247.7 fF for 35 + 30
+  pairs, 315.4 fF for 50 + 30). As a ladder the shunt elements grow toward
+  the TIA: a larger esd_sec1 than esd_sec2 (450/225 fF, L 2.0/2.5 nH) gave
+  5.36 GHz and 1.9 dB of peaking at slow_hot where equal sections
+  (375/375 fF) gave 6.97 GHz and none. R_IN stayed 20 ohm (10u/0.5u) in all
+  three. Runs: copies of the signoff ac, noise and hbm decks on the
+  schematic netlists (`ngspice -b`, one thread), with C_LS at 33 pF; their
+  operating point started from the former nodeset of Q1's thermal node
+  (230 s a run from noopiter, 20 s from the nodeset, same figures at tt).
+  hbm: +1 kV and -1 kV runs of the hbm deck; Ib and rise are Q1's.
+
+  | attempt | sec1 fF (N+P pairs) | sec2 fF (N+P pairs) | L1, L2 nH | R_IN | vin_peak_v +1 kV / -1 kV | Q1 Ib, rise +1 kV | Q1 Ib, rise -1 kV | bw tt / slow_hot GHz | irn tt / slow_hot uA |
+  |---|---|---|---|---|---|---|---|---|---|
+  | 1 | 375 (50+50) | 375 (50+50) | 2.0, 2.5 | 20 | tt 1.62 / 1.75; slow_hot 1.75 / 1.90 | tt 69 mA, 190 K; slow_hot 70 mA, 207 K | 0.3 mA, 0 K | 7.16 / 6.97 | 0.686 / 0.820 |
+  | 2 | 263 (35+35) | 300 (40+40) | 1.5, 2.0 | 20 | slow_hot 1.94 / 2.47 | slow_hot 85 mA, 279 K | 0.4 mA, 0 K | 8.86 / 8.65 | 0.638 / 0.766 |
+  | 3 | 248 (35+30) | 315 (50+30) | 1.5, 2.0 | 20 | slow_hot 2.10 / 2.26 | slow_hot 96 mA, 339 K | 0.4 mA, 0 K | 8.93 / 8.70 | 0.636 / 0.764 |
+
+  Trade: attempt 1 has the lowest TIA_IN peak and Q1 current but loses
+  the 7 GHz stretch row at slow_hot (6.97 GHz on the schematic) and leaves
+  0.08 uA of noise margin at slow_hot. Attempt 2 meets both stretch rows
+  on the schematic at slow_hot, but -1 kV (the NMOS side: TIA_IN follows N2
+  there) is only 0.03 V under 2.5 V. Attempt 3 takes 5 PMOS pairs from
+  esd_sec1 and 10 from esd_sec2 and gives esd_sec2 10 more NMOS pairs, at
+  the same total (563 fF): -1 kV 2.26 V, bw and noise as attempt 2. Attempt 3 is kept:
+  both stretch rows met at slow_hot on the schematic, every binding row
+  with margin there. Left open: at +1 kV Q1's base still carries about
+  96 mA and heats by about 340 K, which no row judges and which the
+  silicon would hardly survive; a larger R_IN lowers it at the cost of
+  bandwidth and noise (the R_IN table above). The noise row is now the
+  line's limit: the TIA's input voltage noise drives the line's
+  impedance, 0.47 uA at slow_hot with the first cut's sections and C_LS
+  at 33 pF, 0.76 uA with attempt 3.
+- **Zt doublet (DR13): the cause was R_LS with C_LS, not R_M with C_M.**
+  Scratch ac runs, schematic, tt, first-cut line: Zt at TIA_OUT fell
+  61.54 -> 60.39 dBohm from 100 MHz to 1 GHz, while SIG-REF over TIA_OUT
+  (the R_M, C_M divider against the post-amp's input) moved only -0.39 ->
+  -0.31 dB there; its own doublet sits near 10-20 MHz (-2.4 dB at 10 MHz).
+  R_LS (155 ohm) bypassed by C_LS (5.4 pF) puts a pole at 190 MHz and a
+  zero at 220 MHz in TIA_OUT = -(RF + Z_LS) I. Tried: C_M at 150 fF (the
+  divider then loses 3.2 dB at low and 4.4 dB at high frequency, zt1g 66.2
+  dBohm: refused); matching R_M C_M to the post-amp input (about 8.7 kohm
+  and 100 fF) would flatten that divider at -3.2 dB of Zt. Fix: C_LS 33 pF
+  (4 cmim of 74 um, the kit's largest MIM device), so that the doublet
+  sits at 36-41 MHz, below PRBS7's lowest line (79 MHz). zt_dbohm drops by
+  1.3 dB (R_LS no longer adds at 100 MHz); Zt above 100 MHz is unchanged.
+
+  | ac deck, schematic | zt100 | zt1g | peaking_db | gd_spread_ps |
+  |---|---|---|---|---|
+  | tt, first cut | 71.43 | 70.32 | 0.38 | 25.3 |
+  | slow_hot, first cut | 70.07 | 69.11 | 0 | 11.9 |
+  | tt, C_LS 33 pF, first-cut line | 70.12 | 70.02 | 1.65 | 23.2 |
+  | tt, C_LS 33 pF, attempt 3 line | 70.11 | 69.95 | 1.18 | 40.9 |
+  | slow_hot, C_LS 33 pF, first-cut line | 68.86 | 68.86 | 0.26 | 10.1 |
+  | slow_hot, C_LS 33 pF, attempt 3 line | 68.86 | 68.64 | 0 | 52.2 |
+
+  What remains above 1 GHz is the line's and the loop's: peaking near
+  7 GHz at tt, and a group delay that spreads as the 1-8 GHz window
+  reaches the line's cut-off.
+- **Attempt 3 frozen and checked.** Schematics, layout scripts (35/30 and
+  50/30 pairs, 0.38 um drains), L1 1.5 nH and L2 2.0 nH in rx_top, R_IN
+  10u/0.5u, C_LS 4 x 74 um. `signoff run signoff/esd_sec1.toml`,
+  `esd_sec2.toml`, `tia_core.toml`: SIGNOFF PASS each (DRC 0, LVS match);
+  extracted capacitance 270.4-282.5 fF (esd_sec1) and 348.5-362.7 fF
+  (esd_sec2) over the corners, inside the windows moved with the sections;
+  the core's zt 59.6-61.0 dBohm. One 150 um MIM for C_LS failed DRC
+  (MIM.g, at most 5625 um2 a device): four devices of 74 um.
+  hbm, `signoff sim signoff/cutoffset_tia.toml hbm --corner C --schematic`,
+  one corner at a time (vin_peak_v at most 2.5 V: met at every corner):
+
+  | corner | vin_peak_v | +1 kV V | -1 kV V | vdd_peak_v | Q1 Ib +1 kV | Q1 rise +1 kV | Q1 Ib -1 kV |
+  |---|---|---|---|---|---|---|---|
+  | tt | 2.075 | 1.908 | 2.075 | 1.37 | 95.1 mA | 306 K | 0.32 mA |
+  | slow_cold | 2.170 | 2.028 | 2.170 | 1.45 | 94.2 mA | 322 K | 0.39 mA |
+  | slow_hot | 2.256 | 2.101 | 2.256 | 1.51 | 96.3 mA | 341 K | 0.36 mA |
+  | fast_cold | 1.931 | 1.757 | 1.931 | 1.26 | 94.9 mA | 282 K | 0.26 mA |
+  | fast_hot | 2.038 | 1.832 | 2.038 | 1.32 | 99.0 mA | 306 K | 0.24 mA |
+
+  Q1's rise at -1 kV is under 0.1 mK at every corner. With the extracted
+  cells at tt (`signoff sim ... hbm --corner tt`): 1.84 V (1.79 / 1.84),
+  85 mA, 258 K; other corners not run extracted.
+  Scratch copies of the ac and noise decks on the schematic, the other
+  corners: slow_cold 70.65 dBohm, 8.65 GHz, 0.659 uA; fast_cold 70.57,
+  9.16, 0.558 (peaking 2.7 dB); fast_hot 68.90, 9.21, 0.649. The eye was
+  not run on the schematic at those corners.
+  Extracted (esd_sec1, esd_sec2, tia_core from the layout; scratch copies
+  of the signoff decks with signoff's extracted netlists, the operating
+  point from Q1's thermal nodeset, C_LS drawn there as one 150 um MIM of
+  the same capacitance): tt zt 70.15 dBohm, bw 9.48 GHz, rin 63.0 ohm,
+  zt1g 70.00, peaking 0.97 dB, gd spread 32.5 ps, irn 0.673 uA, eye
+  142.3 mV, 0 bit errors; slow_hot zt 68.89 dBohm, bw 9.11 GHz, rin 77.2
+  ohm, zt1g 68.69, peaking 0.43 dB, gd spread 70.2 ps, irn 0.809 uA, eye
+  127.6 mV, 0 bit errors.
+
 ## Layout (esd_sec1, esd_sec2, tia_core; layout/*.py)
 
 Drawn with the kit's PCells by `make layout`; checked with `signoff run
@@ -262,3 +459,222 @@ schematic.
   ngspice ignores (a warning); the operating point converged at all five
   corners without it. In the receiver's decks the name
   `xrx.xtia.xq1.t` was kept.
+
+## Mismatch and offset (the cal bench, offset_dac, lvl_shift, postamp, comparator)
+
+offset_dac, lvl_shift, postamp and the comparator are schematics. Runs
+of the whole receiver through signoff/cutoffset_tia.toml take tia_core
+and the two ESD sections from their extracted layouts, as that
+configuration names them; scratch copies keep what their run had. Mismatch
+from the kit's mismatch libraries with signoff's fixed seeds.
+
+- **A code edge kicked VBN and the output took about 100 ns to settle.**
+  Seen in the first cal deck (20 ns a code): at tt, code 000000 read
+  -76.0 mV and 111111 +49.8 mV around an offset of +16.0 mV, where the
+  operating point said about -48 and +78. Cause: the level shifter's latch
+  pulls down fast and up slowly (1/1 um PMOS into the 64 um switch gate of
+  bit 5), so for 2-5 ns both switches of a bit were off; the bit's sinks
+  lost their drain (S5 from 1.30 V to 0.03 V) and pulled the shared VBN
+  from 0.93 to 0.88 V through their gate-drain capacitance. VBN also sets
+  the TIA's level-shift sink MT: TIA_OUT moved, SIG followed at once, REF
+  only through the 2.3 MHz low-pass, and the post-amplifier amplified the
+  difference for about 100 ns. The calibration's search gives each bit
+  20 ns (two settle cycles), so it would have read that error. Fix: an hv
+  inverter pair (8/0.45 and 4/0.45) on each side of lvl_shift drives the
+  switch gates, Y from the fast-falling side, YB from the other, so the
+  steering pair makes before it breaks. Then (same sample, scratch copy of
+  the cal deck, tt) the output settles within 3 ns of an edge; the overlap
+  still lifts VBN by 2 mV, which leaves a tail of under 1 mV that decays
+  with the reference low-pass, so the deck reads each code over its last
+  5 ns and the dark reference before any edge.
+- **The light case's own operating point failed on every sample at tt.**
+  The first cal deck took the 25 uA case as a second operating point
+  (alterparam and reset, then `alter` of the source without a reset): on
+  samples 1, 3 and 6 at tt the dark point converged and the 25 uA point
+  failed gmin, source stepping and transient op ("trouble with
+  xrx.xbias.xqb2", 137 s a failure in a scratch copy). The deck now reaches
+  25 uA inside the one transient (at 70 ns, read at 550-600 ns): the
+  reference low-pass settles with a 52 ns constant at tt (waveform of the
+  deck), within 0.01 mV by 500 ns. One run takes about 20-25 s at tt when
+  its operating point converges (scratch copies, one thread). The deck also
+  has no `op` of its own before the transient, whose own operating point
+  repeated the solve.
+- **Runs that lose the operating point.** In the final pass (table
+  below) 3 of 6 samples at tt, 2 at slow_cold, none at slow_hot and 4 at
+  fast_cold gave no figure: gmin stepping, source stepping and transient
+  op failed with "trouble with xrx.xbias.xqb2" (the bias tree's VBCAS
+  stack); one fast_hot sample was still in gmin stepping after 10 minutes
+  and was stopped. In the earlier pass: 2, 2, 1 and 3, and one fast_hot
+  sample took about 13 minutes to converge. The bias tree is
+  being mended on its own (see Operating point); the cal deck is not
+  changed for it.
+- **A trim made dark moved in light (design review DR17).** With the rppd
+  tail R_T (20/1.8 um, 27 ohm), 25 uA DC lowered TIA_OUT by 29.5 mV and the
+  tail node by 24 mV (0.300 to 0.276 V, tt, one sample), and raised the
+  output common mode by 22 mV (fast_hot, sample 4): the tail current fell
+  by about 8%. The mid-code offset moved by about 6% of itself, toward
+  zero (`signoff sim ... cal --samples 6`, rppd tail, lvl_shift fixed):
+
+  | corner | sample | offset_pre_mv | offset_shift_mv |
+  |---|---|---|---|
+  | tt | 1, 3, 5, 6 | 1.97, -5.22, -1.31, 5.13 | -0.06, 0.38, 0.12, -0.24 |
+  | fast_hot | 1-6 | 1.99, -8.74, -6.21, -13.38, -1.77, 5.70 | -0.06, 0.55, 0.42, 0.79, 0.13, -0.26 |
+
+  No sample of these moved by more than 1 mV, but at 6% the 3-sigma
+  offset (about 20 mV plus the mean, fast_hot) moves by about 1.4 mV, past
+  the 1 mV that the residual budget can spare. Fix: the tail is MT, an hv
+  NMOS 2500/1 um at VBN (125 times the 20/1 um reference diode, 11 mA).
+  A scratch sweep of that device alone (VGS from the 100 uA diode) gave
+  95% of its 0.5 V current at 0.28 V and 190-220 ohm there at tt,
+  slow_cold and fast_hot: 1.3% for the 24 mV. The cal bench's shift then
+  stays within -0.29 to +0.09 mV on every sample at every corner (both
+  passes, table below), and the output common mode moves 4.6 mV instead of 22. Same
+  receiver, rppd tail against MT (scratch ac decks, schematic): zt 70.15
+  against 70.62 dBohm at tt and 68.94 against 68.97 at fast_hot; bw 9.48
+  against 9.52 GHz (tt), 9.98 against 10.04 GHz (fast_hot).
+- **Sample identity.** A mismatch sample is a sequence of draws over the
+  netlist, so a sample's offset can change when devices elsewhere change:
+  sample 1 at tt read +16.0 mV with the first lvl_shift (and the other cells
+  as they were then) and +2.0 mV after; a scratch copy with the cells in
+  alphabetical order gave fast_hot sample 4 +5.2 mV instead of -12.6 mV.
+  Before-and-after tables compare the spread, and sample by sample only
+  where the draws stayed (the MT change moved the tt offsets by at most
+  0.04 mV; at fast_hot by up to 0.8 mV, with the tail current).
+- **Comparator offset over six samples (design review DR4).** The cmp
+  deck alone (comparator, 25 ohm a side, its own reference diode), once
+  outside CI: `signoff sim signoff/cutoffset_tia.toml cmp --corner tt
+  --samples 6`, then `--corner slow_hot` (schematic):
+
+  | corner | sample | offset_mv | hyst_mv | resolve_ns | idd_ma |
+  |---|---|---|---|---|---|
+  | tt | 1 | -0.250 | 0.102 | 5.72 | 0.825 |
+  | tt | 2 | (run stopped) | | | 0.815 |
+  | tt | 3 | 0.002 | 0.107 | 6.44 | 0.838 |
+  | tt | 4 | 0.405 | 0.109 | 8.36 | 0.839 |
+  | tt | 5 | 0.110 | 0.095 | 6.89 | 0.821 |
+  | tt | 6 | 0.802 | 0.089 | 13.41 | 0.840 |
+  | slow_hot | 1 | -0.319 | 0.101 | 6.42 | 0.816 |
+  | slow_hot | 2 | 0.010 | 0.095 | 7.51 | 0.807 |
+  | slow_hot | 3 | -0.011 | 0.108 | 7.54 | 0.827 |
+  | slow_hot | 4 | 0.542 | 0.111 | 11.33 | 0.827 |
+  | slow_hot | 5 | 0.082 | 0.095 | 7.93 | 0.812 |
+  | slow_hot | 6 | 0.980 | 0.089 | (none) | 0.829 |
+
+  Spread: tt (5 samples) mean 0.21 mV, standard deviation 0.40 mV, 3 sigma
+  1.21 mV, |mean| + 3 sigma 1.43 mV; slow_hot (6) mean 0.21, sigma 0.47,
+  3 sigma 1.40, |mean| + 3 sigma 1.61 mV, against the 1.5 mV budget (the
+  plan expected sigma 0.33 and 0.39 mV). Six samples bound sigma only
+  loosely (about 0.3 to 1.0 mV at 90% for 0.47), so the budget is not
+  shown met at 85 C; what the cal row measures (the residual after the
+  search) is the test that counts, once cal_fsm exists. Resolve times: the
+  deck's 1 mV step meets an offset of 0.80-0.98 mV on sample 6, so it
+  resolves late (13.4 ns) or not within 200 ns; that is the deck's step
+  against the sample's offset, not a slow comparator. The tt sample 2 run
+  stopped at 502.7 ns, 2.7 ns after the step to +1 mV, with "timestep too
+  small" in the input HBT Q1P[127] (trapezoidal, reltol 1e-4): the
+  hysteresis snap of the earlier note, met again under mismatch. Not
+  mended here; the snap needs the same treatment as in the startup deck
+  before the cal bench co-simulates decisions near zero.
+- **The cal bench over the corners (DR5, DR17).** `signoff sim
+  signoff/cutoffset_tia.toml cal --corner C --samples 6`, one corner at a
+  time, C = tt, slow_cold, slow_hot, fast_cold, fast_hot (MT tail,
+  lvl_shift with output inverters). Figures in mV; "run s" is the wall time of the
+  run (three runs at once on a shared machine); "op" marks a run whose
+  operating point failed (QB2, above):
+
+  | corner | sample | offset_pre | dac_low | dac_high | dac_step | dac_spare | offset_light | offset_shift | run s |
+  |---|---|---|---|---|---|---|---|---|---|
+  | tt | 1 | 4.15 | -62.13 | 68.18 | 2.07 | 60.06 | 3.95 | -0.20 | 27 |
+  | tt | 2 | 3.17 | -64.34 | 68.21 | 2.10 | 62.24 | 2.98 | -0.19 | 27 |
+  | tt | 3 | op | | | | | | | 33 |
+  | tt | 4 | op | | | | | | | 33 |
+  | tt | 5 | 12.66 | -53.88 | 77.12 | 2.08 | 51.80 | 12.38 | -0.29 | 51 |
+  | tt | 6 | op | | | | | | | 33 |
+  | slow_cold | 1 | 4.06 | -63.51 | 69.37 | 2.11 | 61.40 | 3.79 | -0.27 | 28 |
+  | slow_cold | 2 | 3.07 | -65.79 | 69.43 | 2.15 | 63.64 | 2.81 | -0.26 | 42 |
+  | slow_cold | 3 | -0.07 | -68.64 | 66.41 | 2.14 | 64.26 | -0.28 | -0.21 | 31 |
+  | slow_cold | 4 | 2.51 | -65.21 | 67.78 | 2.11 | 63.10 | 2.26 | -0.25 | 24 |
+  | slow_cold | 5 | op | | | | | | | 29 |
+  | slow_cold | 6 | op | | | | | | | 26 |
+  | slow_hot | 1 | 3.87 | -64.71 | 70.31 | 2.14 | 62.57 | 3.68 | -0.19 | 26 |
+  | slow_hot | 2 | 2.88 | -66.84 | 70.22 | 2.18 | 64.66 | 2.72 | -0.17 | 27 |
+  | slow_hot | 3 | 0.31 | -69.10 | 67.74 | 2.17 | 65.57 | 0.18 | -0.13 | 26 |
+  | slow_hot | 4 | 2.07 | -66.55 | 68.40 | 2.14 | 64.41 | 1.92 | -0.15 | 54 |
+  | slow_hot | 5 | 8.95 | -59.91 | 75.64 | 2.15 | 57.76 | 8.70 | -0.25 | 48 |
+  | slow_hot | 6 | 8.89 | -60.31 | 76.31 | 2.17 | 58.14 | 8.63 | -0.26 | 28 |
+  | fast_cold | 1 | 4.30 | -59.80 | 66.06 | 2.00 | 57.80 | 4.13 | -0.17 | 29 |
+  | fast_cold | 2 | op | | | | | | | 43 |
+  | fast_cold | 3 | op | | | | | | | 39 |
+  | fast_cold | 4 | 3.64 | -60.77 | 65.50 | 2.00 | 58.76 | 3.48 | -0.15 | 35 |
+  | fast_cold | 5 | op | | | | | | | 40 |
+  | fast_cold | 6 | op | | | | | | | 33 |
+  | fast_hot | 1 | 4.19 | -60.57 | 66.79 | 2.02 | 58.55 | 4.05 | -0.14 | 52 |
+  | fast_hot | 2 | 3.23 | -62.64 | 66.74 | 2.05 | 60.58 | 3.11 | -0.12 | 31 |
+  | fast_hot | 3 | -0.69 | -66.27 | 62.94 | 2.05 | 60.89 | -0.76 | -0.07 | 41 |
+  | fast_hot | 4 | 3.33 | -61.58 | 65.92 | 2.02 | 59.56 | 3.23 | -0.11 | 53 |
+  | fast_hot | 5 | op (stopped after 10 min in gmin stepping) | | | | | | | 618 |
+  | fast_hot | 6 | 13.71 | -51.70 | 77.39 | 2.05 | 49.65 | 13.46 | -0.25 | 50 |
+
+  On the 20 samples with figures: offset_pre_mv -0.69 to +13.71; the DAC
+  reaches 51.7 mV or more below and 62.9 mV or more above zero with the
+  offset in, so the cancelling code lies inside the range with 49.7 mV to
+  spare beyond one step (dac_spare_mv >= 0 is the DR5 test; step 2.00-2.18
+  mV); the light shift is -0.29 to -0.07 mV, under the 1 mV allowance on
+  every sample. An earlier pass with the same cells but another tia_core
+  netlist and the separate `op` (22 samples with figures, other draws:
+  offsets -13.76 to +5.80 mV) gave shifts of -0.25 to +0.09 mV and at least
+  47.4 mV to spare (fast_cold, sample 4, offset -13.76 mV). A run takes
+  24-54 s when its operating point converges and 26-43 s to fail; one
+  fast_hot sample (5) was still in gmin stepping after 10 minutes and was
+  stopped (CI time, DR16: the operating point, not the deck).
+- **Rows after the MT tail** (the other cells as they stood,
+  `signoff sim signoff/cutoffset_tia.toml BENCH --corner ...`): ac zt
+  70.62 dBohm and bw 9.52 GHz at tt, 71.47 and 9.16 at slow_cold, 70.75
+  and 9.60 at fast_cold, 68.97 and 10.04 at fast_hot; eye 149.05 mV at tt
+  (power 51.73 mW, vce_max 1.319 V), 167.43 mV at slow_cold (vce_max
+  1.4085 V), 147.29 mV at fast_cold (1.3904 V), 122.19 mV at fast_hot
+  (1.2899 V), 0 bit errors at each; noise 0.672 uA at tt (0.673 with the
+  rppd tail, same scratch copy otherwise). At slow_hot the ac and eye runs
+  lost the operating point (QB2), so zt, bw and the eye there are not
+  shown for this change. Not run, argued: the rppd tail's current is at
+  its lowest at slow_hot (wcs resistors, 10% above typical), while MT's
+  follows IREF, so MT should not lower the gain there.
+
+## Crossings (benches/crossings.toml, `make crossings`, outside CI)
+
+Each block's shortest bench once, no mismatch, at the crossings of the
+specification's ranges: slow_cold_hv (ss, wcs passives and HBT, 0 C,
+2.625 V, VDDL 1.14 V), fast_hot_lv (ff, bcs, 85 C, 2.375 V, VDDL 1.26 V),
+and the passives against the transistors at both temperature ends:
+fast_rcwcs (MOS ff, HBT bcs, res and cap wcs, 2.625 V) and slow_rcbcs (MOS
+ss, HBT wcs, res and cap bcs, 2.375 V). `signoff sim benches/crossings.toml
+ac loop startup cmp cal --corner ...` (every cell from its schematic,
+including tia_core):
+
+| corner | zt_dbohm | bw_ghz | pm_deg | t100_db | startup | cmp offset / hyst mV, resolve ns | cal offset_pre, dac_low, dac_high, shift mV |
+|---|---|---|---|---|---|---|---|
+| slow_cold_hv | 71.49 | 8.69 | 105.1 | 23.62 | op | 0.0005 / 0.134, 7.39 | 1.08, -68.12, 67.88, -0.23 |
+| fast_hot_lv | 68.88 | 9.15 | 104.0 | 23.18 | op | 0.0011 / 0.026, 5.70 | 1.01, -63.58, 63.43, -0.10 |
+| fast_rcwcs_cold | op | op | 118.0 | 25.53 | op | 0.0003 / 0.151, 6.75 | 1.10, -69.40, 68.81, -0.53 |
+| fast_rcwcs_hot | op | op | 111.2 | 24.75 | op | 0.0005 / 0.143, 6.98 | 1.11, -69.99, 69.71, -0.36 |
+| slow_rcbcs_cold | 68.93 | 9.19 | 99.3 | 22.01 | op | 0.0008 / 0.049, 5.94 | 0.98, -61.83, 61.70, -0.05 |
+| slow_rcbcs_hot | 67.18 | 9.30 | 97.0 | 21.18 | op | 0.0065 / 0.029, 6.33 | 0.99, -62.55, 62.56, -0.03 |
+
+"op": the run lost its operating point ("trouble with xrx.xbias.xqb2");
+every startup run stopped at its first time point that way, as does the
+startup deck at tt with the cells as they stand (`signoff sim ... startup --corner
+tt`); the same startup run with the rppd tail and the first lvl_shift put
+back (scratch, slow_cold_hv) stopped the same way, so it is not from those
+changes. Nothing that ran misses a row: the lowest Zt is 67.18 dBohm
+(slow_rcbcs_hot, limit 66), the lowest bandwidth 8.69 GHz, the lowest
+phase margin 97.0 deg. The light shift with no mismatch is largest with
+wcs passives under fast MOS (-0.53 mV cold, -0.36 mV hot), a systematic
+part that the tail change does not remove; still under 1 mV. The
+comparator's hysteresis runs from 0.026 mV (fast_hot_lv) to 0.151 mV.
+
+The eye at the two supply crossings (`signoff sim benches/crossings.toml
+eye --corner slow_cold_hv,fast_hot_lv`, schematic): slow_cold_hv eye
+172.32 mV, vce_max 1.4071 V (limit 1.5), power 53.81 mW, 0 bit errors;
+fast_hot_lv eye 124.20 mV, vce_max 1.1399 V, power 50.03 mW, 0 bit
+errors. Not run at the crossings: noise, and the eye with the passives
+crossed.

@@ -128,11 +128,23 @@ or the model.
     mismatch decks above (six samples, 25 uA and dark): `noopiter` 8 of
     12, the nodesets 12 of 12, 3-17 s each.
   - **Still open: mismatch samples after the resizing.** With the ESD
-    line of the third attempt and the post-amp's MOS tail (below),
-    `signoff sim ... ac --samples 6` converged at tt on 4 of 6 samples
-    and at slow_cold on 5 of 6, the dark deck on 3 of 6 and 4 of 6; with
-    the rppd tail put back (scratch), tt converged on 5 of 6. The nominal
-    corners converge. Listed in `signoff/pending` (op-mismatch).
+    line of the third attempt and the post-amp's MOS tail (Mismatch and
+    offset), `signoff sim ... ac --samples 6` converged at tt on 4 of 6
+    samples and at slow_cold on 5 of 6, the dark deck on 3 of 6 and 4 of
+    6; with the rppd tail put back (scratch), tt converged on 5 of 6. The
+    nominal decks converge at every corner (ac: tt 8 s, slow_cold 11 s,
+    fast_cold 9 s, fast_hot 43 s, slow_hot 234 s and, with the post-amp's
+    tail node guessed too, 69 s). No row runs the solver's operating point
+    on samples: the cal deck powers the receiver up instead (Mismatch and
+    offset). Listed in `signoff/pending` (op-mismatch).
+  - **The startup deck stopped at its first time point** ("trouble with
+    xrx.xbias.xqb2", tt) once the guesses stood inside rx_top's .subckt:
+    that deck starts from zero (uic), and the nodesets inside the
+    subcircuit reached its initial point. Fix: the guesses stay out of
+    rx_top; the decks that solve for their operating point include
+    benches/guess_xrx.inc (settle_us 0.114 at tt again, scratch). A
+    hierarchical nodeset in a deck without that hierarchy is an ngspice
+    syntax error, not a silent drop: the loop deck keeps its own.
 
 - **rf_w_l_swapped is caught now.** With `noopiter` the faulted receiver
   (RF drawn and netlisted with w and l exchanged) has an operating point
@@ -499,15 +511,37 @@ from the kit's mismatch libraries with signoff's fixed seeds.
   its operating point converges (scratch copies, one thread). The deck also
   has no `op` of its own before the transient, whose own operating point
   repeated the solve.
-- **Runs that lose the operating point.** In the final pass (table
-  below) 3 of 6 samples at tt, 2 at slow_cold, none at slow_hot and 4 at
-  fast_cold gave no figure: gmin stepping, source stepping and transient
-  op failed with "trouble with xrx.xbias.xqb2" (the bias tree's VBCAS
-  stack); one fast_hot sample was still in gmin stepping after 10 minutes
-  and was stopped. In the earlier pass: 2, 2, 1 and 3, and one fast_hot
-  sample took about 13 minutes to converge. The bias tree is
-  being mended on its own (see Operating point); the cal deck is not
-  changed for it.
+- **Runs that lose the operating point.** In the pass with the solver's
+  operating point (the table further below) 3 of 6 samples at tt, 2 at
+  slow_cold, none at slow_hot and 4 at fast_cold gave no figure: gmin
+  stepping, source stepping and transient op failed with "trouble with
+  xrx.xbias.xqb2"; one fast_hot sample was still in gmin stepping after
+  10 minutes and was stopped. The starting guesses (Operating point)
+  still lost 3 of 6 at tt. Fix: the cal deck powers the receiver up
+  itself (supplies, the bench reference and the photodiode's cathode
+  ramped from 0 in 2 us, uic) and starts the code sequence at T0 = 5 us,
+  after the rail clamp's trigger has let go; the deck then integrates
+  trapezoidally with reltol 1e-4 (as the cmp deck): with gear, and with
+  trapezoidal at the default reltol, one sample each (tt sample 2, then
+  slow_hot sample 4) stopped at T0 + 43-44 ns, where code 111111 pushes
+  the output across zero and the comparator's hysteresis snaps
+  ("timestep too small ... xrx.xcmp.xq3n"). Then all 30 samples and the
+  five nominal runs converged, 60-80 s a run on one thread
+  (`signoff sim signoff/cutoffset_tia.toml cal --corner C -j 6`, tia_core
+  and the sections extracted, the rest schematic):
+
+  | corner | offset_pre_mv | dac_low_mv | dac_high_mv | dac_spare_mv (least) | offset_shift_mv | wall time, 7 runs |
+  |---|---|---|---|---|---|---|
+  | tt | -0.41 to 12.67 | -67.63 to -53.88 | 64.76 to 77.62 | 51.80 | -0.29 to -0.14 | 109 s |
+  | slow_cold | -0.07 to 10.90 | -68.64 to -56.97 | 66.41 to 77.32 | 54.85 | -0.34 to -0.21 | 85 s |
+  | slow_hot | 0.31 to 8.95 | -69.09 to -59.91 | 67.74 to 76.32 | 57.76 | -0.26 to -0.13 | 75 s |
+  | fast_cold | -0.97 to 15.52 | -66.07 to -48.81 | 62.03 to 78.13 | 46.80 | -0.28 to -0.10 | 89 s |
+  | fast_hot | -0.69 to 14.19 | -66.27 to -50.80 | 62.94 to 77.39 | 48.77 | -0.25 to -0.07 | 93 s |
+
+  Ranges over the six samples of each corner. Every sample's untrimmed
+  offset lies inside the DAC's range with at least 46.8 mV to spare
+  beyond one step (DR5), and a trim made dark moves by at most 0.34 mV in
+  25 uA of light (DR17).
 - **A trim made dark moved in light (design review DR17).** With the rppd
   tail R_T (20/1.8 um, 27 ohm), 25 uA DC lowered TIA_OUT by 29.5 mV and the
   tail node by 24 mV (0.300 to 0.276 V, tt, one sample), and raised the

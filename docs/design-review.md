@@ -1,7 +1,8 @@
 # Design review table
 
 The plan's review (the design review of the plan, one round, by hand
-calculation) found nine faults, DR1-DR9. This table names, for each, the
+calculation) found nine faults, DR1-DR9; the review of the first receiver
+and of the revised plan added DR10-DR17. This table names, for each, the
 test or run that shows it fixed in this project, and its status. Figures are
 from `signoff run signoff/cutoffset_tia.toml` on the schematics (kind models,
 five corners), the run recorded in the README's results table, unless a line
@@ -17,4 +18,12 @@ says otherwise.
 | DR6 | Q2 over 1.5 V VCE at fast_hot | 180 ohm collector resistor RC2, decoupled by 1.35 pF | `eye.vce_max_v` at fast_hot | fixed: 1.274 V at fast_hot (the largest of any HBT; worst corner slow_cold, 1.408 V), limit 1.5 |
 | DR7 | post-amp cascode over 1.5 V at fast_cold | VBCAS2 = VDD - 0.45 V from 100 uA in 4.5 kohm | `eye.vce_max_v` at fast_cold | fixed: 1.392 V at fast_cold (largest of any HBT), limit 1.5 |
 | DR8 | comparator decisions near zero become unknown in co-simulation | hysteresis in the comparator; synchroniser and if/else in cal_fsm | needs cal_fsm and the cal bench | open: the logic is not built |
-| DR9 | HBM: clamp too small, Q1's base-emitter unprotected | clamp 6.6 mm; R_IN 16 ohm rppd | `hbm.vin_peak_v` both polarities, `hbm.ib_q1_peak_ma` | open, not met: -1 kV gives 8.3-9.2 V on TIA_IN; the +1 kV run stops at every corner with Q1 at about 0.22 A of base current (`signoff sim ... hbm`, schematic; design notes, ESD network); signoff measures no figure of the row (see `signoff/pending`) |
+| DR9 | HBM: clamp too small, Q1's base-emitter unprotected | clamp 6.6 mm; R_IN 20 ohm rppd; the line sized as a ladder (DR12) | `hbm.vin_peak_v` both polarities, `hbm.ib_q1_peak_pos_ma`, `hbm.ib_q1_peak_neg_ma` | TIA_IN held under 2.5 V at every corner on the schematic (DR12); Q1's base still takes about 95 mA at +1 kV |
+| DR10 | operating point converges only just | starting guesses on named nets (IREF and the outputs in benches/common_rx.inc; the receiver's bias lines, TIA input and output, reference low-pass and post-amp tail in benches/guess_xrx.inc; the loop and core decks their own), no nodeset of a device's inner node; the cal deck powers the receiver up | design notes, Operating point: scratch matrix of the ac deck and a dark operating point at five corners, first cut and larger sections; mismatch samples; `rf_w_l_swapped` rerun | partly fixed: every nominal deck converges at five corners (ac 8-69 s a run); the cal deck converges on all 30 mismatch samples by its power-up; the solver's operating point on mismatch samples still fails on some (ac at tt 4 of 6), listed as op-mismatch in `signoff/pending`; `rf_w_l_swapped` now converges at every corner and is caught (zt 55.2-57.8 dBohm) |
+| DR11 | hbm row refused (unpowered deck, no reason) | the locked row carries its reason; the deck prints each polarity | `hbm.vin_peak_v` measured by `signoff run` at every corner | see the README's table (clean-clone `.ci/run`) |
+| DR12 | ESD line does not protect at 1 kV | sections, L1, L2 and R_IN sized as one ladder: three recorded attempts, the third kept (esd_sec1 35 NMOS + 30 PMOS pairs, esd_sec2 50 + 30, narrow drains, L1 1.5 nH, L2 2.0 nH, R_IN 20 ohm) | `hbm.vin_peak_v` both polarities with Q1's base current and heating; the attempts and the trade table in the design notes (ESD network) | met on the schematic: 1.93-2.26 V at five corners (`signoff sim ... hbm --schematic`); Q1 still carries about 95 mA and heats by 280-340 K at +1 kV, which no row judges |
+| DR13 | Zt doublet and group-delay spread | the doublet came from R_LS with its bypass C_LS (pole 190 MHz, zero 220 MHz), not from R_M with C_M: C_LS 5.4 pF to 33 pF moves it to 36-41 MHz, under PRBS7's lowest line | `ac.zt1g_dbohm`, `ac.peaking_db`, `ac.gd_spread_ps` | mended at tt: Zt from 100 MHz to 1 GHz falls 0.2 dB (was 1.1); peaking and the spread above 1 GHz are now the line's and the loop's (design notes, ESD network); figures in the README's table |
+| DR14 | parallel netlisting fails from an empty HOME | each xschem run gets a HOME of its own under build/ | 16 fresh clones, `make -j8 netlists` each from an empty HOME, `env -i` | fixed: 16 of 16 built all ten netlists |
+| DR15 | the ESD line is limited by bandwidth at slow_hot | the line sized for the Rin the TIA presents (`ac.rin_ohm`: 51.5, 62.0 and 75.6 ohm at fast_cold, tt and slow_hot) | ac and noise at five corners for each attempt, Rin printed; extracted rerun | met: bw 8.70 GHz at slow_hot on the schematic (5.5 required there), 9.19 GHz with the drawn cells extracted |
+| DR16 | CI time exceeds 30 minutes once the cal bench runs | eye at a 2 ps maximum step; cal runs of 60-80 s (power-up, no operating point that steps for minutes); a ledger of core-seconds | the ledger in the design notes (CI time), from the clean-clone `.ci/run` | see the design notes, CI time |
+| DR17 | a trim made dark moves by about 2 mV in light | post-amp tail MT, an hv NMOS mirror of VBN (2500/1 um), in place of the rppd tail | `cal.offset_shift_mv` on every sample at every corner | fixed: -0.34 to -0.07 mV on all 30 samples (was up to 0.79 mV with the rppd tail) |

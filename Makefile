@@ -43,14 +43,18 @@ build/stim/prbs7.inc: scripts/prbs7.py
 # Layout: the KLayout scripts in layout/ draw esd_sec1, esd_sec2 and tia_core
 # with the kit's PCells into build/gds/CELL.gds (never committed);
 # `make layout-plot` redraws docs/tia_core_layout.png from the GDS.
+# Each run gets a temporary folder of its own (TMPDIR): the kit's PCell
+# library writes and removes a preprocessed module there by a fixed name,
+# and two parallel runs in one /tmp raced on it (FileNotFoundError).
 LAYOUT_CELLS := esd_sec1 esd_sec2 tia_core
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-  PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache GDS_DIR=build/gds
+  PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache GDS_DIR=build/gds \
+  TMPDIR=$(CURDIR)/build/tmp/$*
 .PHONY: layout layout-plot
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/common.py layout/esd_section.py
-	@mkdir -p build/gds build/pycache
+	@mkdir -p build/gds build/pycache build/tmp/$*
 	@rm -f $@
 	$(KLAYOUT_ENV) klayout -zz -r $< > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@if grep -q 'ERROR' build/gds/$*.log || [ ! -s $@ ]; then cat build/gds/$*.log; rm -f $@; exit 1; fi

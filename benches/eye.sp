@@ -23,9 +23,9 @@ save v(outp) v(outn) vdd#branch vddl#branch v(vdd) v(vddl)
 + v(xrx.xbias.nq2) v(xrx.xbias.nq1)
 + v(xrx.xcmp.o1p) v(xrx.xcmp.o1n) v(xrx.xcmp.e1) v(xrx.xcmp.o2p) v(xrx.xcmp.o2n)
 + v(xrx.xcmp.e2) v(xrx.xcmp.o3p) v(xrx.xcmp.o3n) v(xrx.xcmp.e3) v(xrx.xcmp.ep) v(xrx.xcmp.en)
-* at most 2 ps a step (25 ps edges): against 1 ps, eye_mv moved by less
-* than 1 mV and the run took half the time (design notes, CI time)
-tran 0.5p 39n 0 2p
+* at most 1 ps a step (25 ps edges): 2 ps moved eye_mv by 1.5 mV at tt
+* (design notes, CI time)
+tran 0.5p 39n 0 1p
 let vd = v(outp)-v(outn)
 wrdata eye.dat vd
 let p = -(v(vdd)*vdd#branch + v(vddl)*vddl#branch)

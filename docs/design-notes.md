@@ -472,6 +472,14 @@ schematic.
   corners without it. In the receiver's decks the name
   `xrx.xtia.xq1.t` was kept.
 
+- **`make -j layout` failed in a clean clone** (the first `.ci/run` of
+  this stage: tia_core.gds, "FileNotFoundError: /tmp/via_stack_code_pre.py"
+  in the kit's PCell library). Cause: the library writes a preprocessed
+  module under a fixed name in the temporary folder and removes it after
+  loading; three KLayout runs in parallel raced on it. Fix: each run gets a
+  TMPDIR of its own under build/tmp (six clean clones, `make -j8 layout`,
+  six of six built).
+
 ## Mismatch and offset (the cal bench, offset_dac, lvl_shift, postamp, comparator)
 
 offset_dac, lvl_shift, postamp and the comparator are schematics. Runs

@@ -15,7 +15,10 @@ rref vdd iref 10meg
 rload outp outn 100
 ccmp cmp 0 5f
 xrx pad outp outn cmp vddl 0 0 0 0 0 iref vdd vddl 0 rx_top
-.option method=gear reltol=1e-4
+* trapezoidal integration with reltol 1e-4, as the cmp and cal decks: with
+* gear the comparator's hysteresis snap just after the ramp stopped the run
+* at slow_cold on the schematic cells (docs/design-notes.md, Comparator)
+.option reltol=1e-4
 .control
 save v(outp) v(outn) vdd#branch vddl#branch
 tran 1n 16u 0 2n uic

@@ -137,6 +137,23 @@ or the model.
     tail node guessed too, 69 s). No row runs the solver's operating point
     on samples: the cal deck powers the receiver up instead (Mismatch and
     offset). Listed in `signoff/pending` (op-mismatch).
+  - **Third attempt on the mismatch samples: the operating point by
+    transient.** At commit 00bbc4f, `signoff sim ... ac --corner tt
+    --samples 6` (tia_core and the sections extracted) converged on 4 of 6
+    samples (2, 3, 5, 6; samples 1 and 4 failed gmin stepping, source
+    stepping and the transient op, "trouble with xrx.xbias.xqb2", 9 min for
+    the seven runs on two cores). Scratch copies of those decks with
+    `optran 0 0 0 2n 5u 2u` before `op` (no direct iteration, no gmin or
+    source stepping: a 5 us transient from zero with the sources ramped over
+    2 us, as the cal deck powers up): the nominal tt deck lost its
+    operating point too ("Transient op failed, timestep too small", the
+    same device), and samples 1 and 4 still failed; stopped after 3 min.
+    ngspice's transient op starts every source from zero at once and, with
+    the default integration and tolerances, stalls where the cal deck's own
+    power-up (trapezoidal, reltol 1e-4, 30 of 30 samples) does not. Three
+    attempts (`noopiter`, the starting guesses, the transient op) leave the
+    solver's operating point on samples where it was: op-mismatch stays in
+    `signoff/pending`; no row depends on it.
   - **The startup deck stopped at its first time point** ("trouble with
     xrx.xbias.xqb2", tt) once the guesses stood inside rx_top's .subckt:
     that deck starts from zero (uic), and the nodesets inside the
@@ -175,6 +192,15 @@ or the model.
   cf_decimal_slip (C_F typed at 26 um for 2.6 um), which leaves the
   operating point alone: bw 0.188 GHz at slow_hot (`signoff sim ... ac` on
   a patched clone, schematic), zt still met.
+- **Neither circuit fault was caught in the clean-clone `.ci/run` of commit
+  00bbc4f** ("no item of spec:bw went from pass to fail", the same for
+  rf_w_l_swapped and spec:zt), although both are caught on the schematic
+  and rf_w_l_swapped was caught with tia_core extracted in a scratch clone
+  built by hand. Cause: both patches change tia_core's schematic and its
+  layout script, but the faults' build command was `make netlists`, so the
+  fault runs extracted tia_core from the unpatched GDS that the main build
+  had left, and bw and zt stayed met. Fix: the build command of both faults
+  is `make netlists layout`, so the patched layout is drawn and extracted.
 
 ## Comparator (comparator, the cmp bench)
 
@@ -206,6 +232,18 @@ or the model.
   hysteresis 0.10 mV at the input instead of 0.28, resolve_ns 6.37 (cmp
   deck, trapezoidal, tt, scratch); the startup deck keeps gear and prints
   startup_stop_us instead of figures when a run stops.
+- **The startup deck stopped at slow_cold on the schematic cells** (10.20
+  us, "timestep too small ... xrx.xcmp.xq3n", gear, reltol 1e-4; `signoff
+  sim ... startup --corner slow_cold --schematic` at commit 00bbc4f), while
+  the same corner with tia_core and the sections extracted ran (settle_us
+  0.128). The same hysteresis snap as above, now at the other end of the
+  corners. Fix: the deck integrates trapezoidally with reltol 1e-4, as the
+  cmp and cal decks do. All ten runs converge (`signoff sim ... startup
+  --corner tt,slow_cold,slow_hot,fast_cold,fast_hot`, on a scratch clone,
+  extracted and `--schematic`): settle_us extracted 0.115, 0.127, 0.074,
+  0.115, 0.088; schematic 0.113, 0.127, 0.073, 0.115, 0.088 (tt,
+  slow_cold, slow_hot, fast_cold, fast_hot), the same as gear gave where
+  gear ran.
 
 ## PRBS7 and eye measurement (scripts/)
 

@@ -3,7 +3,7 @@
 #   make stim       PRBS7 stimulus for the eye bench -> build/stim/
 #   make deps       the Python packages of requirements.txt
 #   make test       the measurement code's tests
-#   make eye        the receiver at tt: eye figures and build/eye/eye_tt.png
+#   make eye        the receiver at tt (drawn cells extracted): eye figures and build/eye/eye_tt.png
 #   make signoff    signoff run on every configuration in signoff/
 #   make crossings  the shortest benches at the crossings of the specification's
 #                   ranges (benches/crossings.toml), once, outside CI
@@ -74,11 +74,11 @@ build/.deps: requirements.txt
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-eye: deps netlists stim
+eye: deps netlists stim layout
 	signoff sim signoff/cutoffset_tia.toml eye --corner tt
 	$(PYTHON) scripts/eye_plot.py build/signoff/cutoffset_tia.sim.eye/spec/eye/tt/eye.dat build/eye/eye_tt.png
 
-signoff: netlists stim
+signoff: netlists stim layout
 	@for c in signoff/*.toml; do case $$c in *.limits.toml|*/corners.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 

@@ -4,7 +4,7 @@ A 10 Gb/s NRZ optical receiver front end on IHP SG13G2, for a co-packaged
 optical I/O chiplet: a photodiode pad behind distributed ESD protection, an
 npn13G2 shunt-feedback transimpedance amplifier, a post-amplifier into 100 ohm
 differential, and a 6-bit offset DAC that a successive-approximation loop
-trims at power-up (the loop's logic is still to come). Its headline figure is
+trims at power-up (the loop's logic is still to come: `signoff/pending`). Its headline figure is
 the input-referred noise current, at most 0.9 uA rms over 5 GHz, behind a fully
 ESD-protected pad.
 
@@ -32,66 +32,105 @@ Light makes OUTP-OUTN positive; a higher DAC code makes it more positive.
 
 ## Results
 
-Spec table of `signoff run signoff/cutoffset_tia.toml`, as `.ci/run` ran it
-on a clean clone of commit f88f17a on 2026-12-22, and again at commit 4bdb154
-with the same table (signoff 1.6c, five corners of
-`signoff/corners.toml`). Every figure is from the **schematic** netlists:
-nothing is drawn or extracted yet. "Worst" is the worst of the five corners
-and "Where" names it.
+Spec table of `signoff run signoff/cutoffset_tia.toml` as `.ci/run` ran it
+on a clean clone of commit f057655 on 2026-12-23 (signoff 1.6c, the five
+corners of `signoff/corners.toml`; the run took 969 s in all).
+**esd_sec1, esd_sec2 and tia_core are simulated from their extracted
+layouts** (drawn by `make layout`, extracted by signoff with capacitance
+only); the other cells (rail_clamp, bias_tree, ref_lpf, postamp,
+offset_dac, lvl_shift, comparator) from their schematics. signoff's own
+status column says "on the schematic" for every row because not every
+cell is drawn. "tt" is the typical corner, "Worst" the worst of the five
+and "Where" names it; the schematic column gives the same row with every
+cell from its schematic (`signoff sim signoff/cutoffset_tia.toml BENCH
+--corner` all five `--schematic`, scratch clones of commits 7305416 and
+f057655, whose cells and decks for these rows are those of the CI run).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Transimpedance into 100 ohm differential, at 100 MHz | at least 66 | 70.084 | dBohm | slow_hot | 70.084 | 71.945 | met on the schematic |
-| -3 dB bandwidth with photodiode, pad and protection network | at least 5 | 8.7695 | GHz | slow_hot | 8.7695 | 12.584 | met on the schematic |
-| Input-referred noise current, rms, 10 MHz to 5 GHz, from .noise | at most 0.9 | 0.48135 | uA | slow_hot | 0.36934 | 0.48135 | met on the schematic |
-| Vertical eye opening about zero differential, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | at least 60 | 132.76 | mV | slow_hot | 132.76 | 161.33 | met on the schematic |
-| Residual output offset after calibration, magnitude, every sample | at most 5 |  | mV |  |  |  | not measured |
-| Clock cycles of 100 MHz from reset release to done, every sample | at most 40 |  | cycles |  |  |  | not measured |
-| Supply power, both supplies, averaged over the PRBS7 run | at most 90 | 49.816 | mW | tt | 49.816 | 49.816 | met on the schematic |
-| Largest collector-emitter voltage of any HBT over the PRBS7 run | at most 1.5 | 1.4082 | V | slow_cold | 1.2417 | 1.4082 | met on the schematic |
-| Bit errors of the PRBS7 run at the best phase, zero threshold (typical) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Bit errors of the PRBS7 run at the best phase, zero threshold | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Phase margin of the TIA feedback loop with its input network | at least 45 | 82.366 | deg | slow_hot | 82.366 | 96.85 | met on the schematic |
-| Settling after a 10 us supply ramp, laser dark | at most 2 | 0.079089 | us | slow_cold | 0.043011 | 0.079089 | met on the schematic |
-| Real-number model against the transistors: transimpedance at 100 MHz | at most 1 |  | dB |  |  |  | not measured |
-| Failed checks of the self-checking calibration bench | at most 0 |  | checks |  |  |  | not measured |
-| Outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Violations of the routed calibration logic | at most 0 |  | violations |  |  |  | not measured |
-| Worst setup slack at 100 MHz, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Output offset before calibration, DAC at mid-code (reported) | no limit |  | mV |  |  |  | not measured (stretch) |
-| -3 dB bandwidth, stretch goal | at least 7 | 8.7695 | GHz | slow_hot | 8.7695 | 12.584 | met on the schematic (stretch) |
-| Peak TIA input voltage, unpowered, 1 kV HBM (1.5 kohm, 100 pF) into the pad, both polarities | at most 2.5 |  | V |  |  |  | not measured (stretch) |
+| Row | Limit | tt | Worst | Where | Schematic, worst | Status |
+|---|---|---|---|---|---|---|
+| zt: transimpedance into 100 ohm differential, 100 MHz | >= 66 dBohm | 70.63 | 68.99 | fast_hot | 68.95 (fast_hot) | met |
+| bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 9.56 | 9.18 | slow_cold | 8.65 (slow_cold) | met |
+| noise: input-referred noise, rms, 10 MHz-5 GHz | <= 0.9 uA | 0.672 | 0.809 | slow_hot | 0.763 (slow_hot) | met |
+| eye: vertical opening, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | >= 60 mV | 149.0 | 122.2 | fast_hot | 122.7 (fast_hot) | met |
+| offset: residual after calibration, every sample | <= 5 mV | | | | | not built (cal_fsm) |
+| cal_time: 100 MHz cycles to done, every sample | <= 40 | | | | | not built (cal_fsm) |
+| power: both supplies, PRBS7 run | <= 90 mW | 51.73 | 51.73 | tt | 51.73 (tt) | met |
+| vce: largest HBT collector-emitter voltage, PRBS7 run | <= 1.5 V | 1.319 | 1.408 | slow_cold | 1.408 (slow_cold) | met |
+| function_tt: bit errors at the best phase, typical | 0 | 0 | 0 | tt | | met |
+| function: bit errors at the best phase | 0 | 0 | 0 | all | | met |
+| stability: TIA loop phase margin with its input network | >= 45 deg | 98.4 | 93.0 | slow_hot | 98.9 (slow_hot) | met |
+| startup: settling after a 10 us supply ramp, dark | <= 2 us | 0.115 | 0.127 | slow_cold | 0.127 (slow_cold) | met |
+| model_zt, logic_bench, logic_reset, flow_drc, flow_setup, flow_hold | | | | | | not built |
+| offset_untrimmed: output offset at mid-code, 6 samples a corner (reported) | none | -0.41 to 12.66 | -0.97 to 15.52 | fast_cold | | measured |
+| bw_stretch: -3 dB bandwidth | >= 7 GHz | 9.56 | 9.18 | slow_cold | 8.65 (slow_cold) | met (stretch) |
+| hbm: peak TIA input voltage, unpowered, 1 kV HBM, both polarities | <= 2.5 V | 1.84 | 1.96 | slow_hot | 2.26 (slow_hot) | met (stretch) |
 
-Not met or not measured, and listed in `signoff/pending`: the HBM row
-(signoff measures none of its figures, since the unpowered deck has no
-supply; the deck's own runs stop in the +1 kV zap at every corner and give
-8.3-9.2 V on TIA_IN at -1 kV), and the calibration, model, logic and flow
-rows, whose parts are not built yet.
+Datasheet figures of the ac deck (no rows; same run): at tt, Rin 62.0 ohm
+at 100 MHz (51.5 at fast_cold, 75.6 at slow_hot), Zt at 1 GHz 70.43
+dBohm (0.20 dB under its 100 MHz value), peaking 0.96 dB, group-delay
+spread 32 ps over 1-8 GHz (the largest peaking 3.63 dB at fast_cold, the
+largest spread 70 ps at slow_hot). The hbm deck at +1 kV: Q1's base takes
+84-89 mA and heats by 242-279 K (no row judges it).
+
+Every untrimmed offset lies inside the DAC's range with at least 46.8 mV
+to spare beyond one step (DR5), and a trim made dark moves by -0.34 to
+-0.07 mV in 25 uA of light (DR17): the cal deck's figures, design notes
+(Mismatch and offset).
+
+The drawn cells pass their own configurations (`signoff run
+signoff/esd_sec1.toml`, `esd_sec2.toml`, `tia_core.toml`, SIGNOFF PASS
+each in the same run): zero DRC errors in the kit's deck, an LVS match,
+and one row each on the extracted cell: esd_sec1 270.4-282.5 fF at 0.9 V
+(window 186-310), esd_sec2 348.5-362.7 fF (236-394), tia_core 59.6-61.0
+dBohm from a 50 ohm source (at least 59). Areas 2417, 3475 and 29082 um2.
+
+Planted faults, each a patch applied by signoff to a copy: rf_w_l_swapped
+(RF of tia_core with w and l exchanged, in the schematic and the layout
+script) caught by zt (49.5-51.8 dBohm at the five corners); cf_decimal_slip (C_F at 26 um for 2.6 um) caught by bw (0.18-0.22 GHz);
+esd_nmos_drain_via_missing (a layout slip in esd_sec1) caught by LVS.
+
+Not met or not built, and listed in `signoff/pending`: the calibration,
+model, logic and flow rows and the parts they need (cal_fsm, the
+co-simulated cal bench, the model, the logic bench, the flow, two planted
+faults); and three of the project's own open items: the solver's operating
+point on some mismatch samples (op-mismatch) and at one crossing of the
+specification's ranges (op-crossings), which no row uses, and the
+comparator's offset over six samples at slow_hot against the plan's
+budget (dr4-cmp-offset).
 
 ![PRBS7 eye at tt](docs/eye_tt.png)
 
 The eye at tt above is drawn by `scripts/eye_plot.py` from that run's
-`eye.dat` (schematic, tt). The comparator's own bench, which no row uses
-yet (`signoff sim signoff/cutoffset_tia.toml cmp --corner tt`, schematic,
-no mismatch): resolve_ns 6.37, hyst_mv 0.099, offset_mv 0.0006,
-idd_ma 0.83.
+`eye.dat` (tia_core and the sections extracted, tt).
+
+![tia_core layout](docs/tia_core_layout.png)
+
+tia_core as drawn by `layout/tia_core.py` (`make layout-plot`): Q1 and Q1C
+side by side at the input with R_IN, R_F and C_F beside them.
+
+CI time: `.ci/run` prints its time at the end; the ledger of
+core-seconds for each bench and fault of that run is in the design notes
+(CI time).
 
 ## Set-up and use
 
 Two commands on a fresh machine of the project's kind (`chip`: ngspice,
 xschem, KLayout, Icarus, the IHP SG13G2 kit under PDK_ROOT, and `signoff`):
 
-    make eye      # the main job: builds the netlists and the stimulus, runs the
-                  # receiver at tt, prints eye_mv, bit_errors, power_mw, vce_max_v
-                  # and draws build/eye/eye_tt.png
+    make eye      # the main job: builds the netlists, the stimulus and the
+                  # drawn cells' GDS, runs the receiver at tt (drawn cells
+                  # extracted), prints eye_mv, bit_errors, power_mw and
+                  # vce_max_v, and draws build/eye/eye_tt.png
     make test     # the measurement code's tests (pytest)
 
 Both first install the Python packages the measurement code imports
 (numpy, matplotlib, pillow, pytest: `requirements.txt`, through `make deps`).
 `bash .ci/run` is what CI runs: it installs what it uses, builds everything
-from source, runs `make test`, then `signoff run` on each configuration in
-`signoff/`, and prints `signoff/pending`.
+from source (netlists, stimulus, the drawn cells' GDS), runs `make test`,
+then `signoff run` on each configuration in `signoff/`, prints
+`signoff/pending` and its own time. Other targets: `make layout` (GDS of
+the drawn cells into build/gds), `make layout-plot` (docs/tia_core_layout.png),
+`make crossings` (the crossings of the specification's ranges, outside CI).
 
 ## Sign-off
 
@@ -108,10 +147,12 @@ the one list of what is not met or not built yet; CI prints it.
 |---|---|
 | `cells/*.sch` | leaf cells, xschem schematics; `make netlists` writes `build/netlists/CELL.spice` |
 | `spice/rx_top.spice` | the receiver: leaf cells, pad and the off-core inductors (hand-written) |
-| `benches/*.sp` | ngspice decks: ac, noise, eye, loop, startup, hbm, cmp, cal |
+| `layout/*.py` | KLayout scripts of the drawn cells esd_sec1, esd_sec2 (one section script, `esd_section.py`) and tia_core; `plot.py` draws the PNG |
+| `benches/*.sp` | ngspice decks: ac, noise, eye, loop, startup, hbm, cmp, cal; esd_sec1_cap, esd_sec2_cap and tia_core_zt for the drawn cells' own rows |
+| `benches/common_rx.inc`, `benches/guess_xrx.inc` | the receiver decks' shared surroundings and the starting guesses of their operating point |
 | `benches/crossings.toml` | the crossings of the specification's ranges, run once outside CI by `make crossings` |
 | `scripts/prbs7.py`, `scripts/eye.py`, `scripts/eye_plot.py` | PRBS7 stimulus, eye measurement, eye plot |
-| `tests/` | tests of the measurement code; `tests/faults/` planted faults |
-| `signoff/` | locked rows and corners, the project's configuration, the pending list |
-| `docs/design-notes.md` | design failures met, with cause and fix |
-| `docs/design-review.md` | the plan's review findings DR1-DR9 and the runs that show them fixed |
+| `tests/` | tests of the measurement code; `tests/faults/` planted faults (patches) |
+| `signoff/` | locked rows and corners, the receiver's configuration, the drawn cells' analog configurations, the pending list |
+| `docs/design-notes.md` | design failures met, with cause and fix; attempts at missed limits; the CI time ledger |
+| `docs/design-review.md` | the review findings DR1-DR17 and the runs that show them fixed |

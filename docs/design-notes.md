@@ -517,6 +517,12 @@ schematic.
   loading; three KLayout runs in parallel raced on it. Fix: each run gets a
   TMPDIR of its own under build/tmp (six clean clones, `make -j8 layout`,
   six of six built).
+- **`make eye` and `make signoff` did not draw the GDS** that the
+  receiver's configuration names for the drawn cells (found by reading the
+  Makefile at commit f057655; `.ci/run` names `layout` itself and was not
+  affected). Fix: both targets depend on `layout`; `make eye` from a fresh
+  clone with an empty HOME then draws the three cells and runs the eye at
+  tt (figures under CI time, The main job alone).
 
 ## Mismatch and offset (the cal bench, offset_dac, lvl_shift, postamp, comparator)
 
@@ -720,6 +726,46 @@ from the kit's mismatch libraries with signoff's fixed seeds.
   its lowest at slow_hot (wcs resistors, 10% above typical), while MT's
   follows IREF, so MT should not lower the gain there.
 
+## CI time (design review DR16)
+
+- **The eye's maximum step stays at 1 ps.** The architecture allows 2 ps
+  where eye_mv moves by less than 1 mV at tt and slow_hot. Scratch runs of
+  the eye deck (tia_core and the sections extracted, one ngspice thread, on
+  a machine busy with other runs): tt 147.51 mV at 2 ps against 149.05 at
+  1 ps (1.54 mV, over the allowance), slow_hot 142.07 against 141.22
+  (0.85 mV); 318 s against 562 s at tt, 333 s against 578 s at slow_hot.
+  So the deck keeps 1 ps; the whole CI run stays under 30 minutes with it
+  (below).
+- **Ledger of the last clean-clone run** (`.ci/run` on a clean clone of commit
+  f057655 with an empty HOME, eight cores; "CI took 969 s"). Seconds of
+  one ngspice thread a run, from each run folder's deck and log times;
+  runs share the eight cores, so a run is slower than alone:
+
+  | part | runs | core-seconds | seconds a run |
+  |---|---|---|---|
+  | eye (1 ps, 39 ns of PRBS7) | 5 | 2972 | 553-664 |
+  | cal (power-up, codes, 25 uA; 6 samples a corner) | 30 | 2625 | 78-98 |
+  | startup | 5 | 547 | 107-112 |
+  | hbm (both polarities) | 5 | 337 | 61-75 |
+  | ac | 5 | 137 | 6-78 |
+  | noise | 5 | 135 | 5-79 |
+  | loop | 5 | 54 | 3-16 |
+  | receiver rows in all (signoff's spec check, 885 s of wall time) | 60 | 6807 | |
+  | fault rf_w_l_swapped (ac, 5 corners, layout redrawn and extracted) | 5 | 85 | |
+  | fault cf_decimal_slip (the same) | 5 | 89 | |
+  | esd_sec1, esd_sec2, tia_core: DRC, LVS, extraction, own row, layout fault | 15 | 16 (decks) | DRC about 6 s a cell |
+
+  The faults check took 43 s of wall time, each drawn cell's configuration
+  about 10-16 s; the build (netlists, stimulus, three GDS) and `make test`
+  the rest. The eye and the cal bench are 84% of the core-seconds; with
+  eight cores the receiver's rows end when the last eye run does.
+- **The main job alone.** `make eye` on a fresh clone with an empty HOME
+  (the Makefile with `layout` as a prerequisite, while the CI run above
+  shared the machine): 9 min 41 s in all, eye_mv 149.05, bit_errors 0,
+  power_mw 51.73, vce_max_v 1.319 at tt, tia_core and the sections
+  extracted.
+
+
 ## Crossings (benches/crossings.toml, `make crossings`, outside CI)
 
 Each block's shortest bench once, no mismatch, at the crossings of the
@@ -733,19 +779,29 @@ including tia_core):
 
 | corner | zt_dbohm | bw_ghz | pm_deg | t100_db | startup | cmp offset / hyst mV, resolve ns | cal offset_pre, dac_low, dac_high, shift mV |
 |---|---|---|---|---|---|---|---|
-| slow_cold_hv | 71.49 | 8.69 | 105.1 | 23.62 | op | 0.0005 / 0.134, 7.39 | 1.08, -68.12, 67.88, -0.23 |
-| fast_hot_lv | 68.88 | 9.15 | 104.0 | 23.18 | op | 0.0011 / 0.026, 5.70 | 1.01, -63.58, 63.43, -0.10 |
-| fast_rcwcs_cold | op | op | 118.0 | 25.53 | op | 0.0003 / 0.151, 6.75 | 1.10, -69.40, 68.81, -0.53 |
-| fast_rcwcs_hot | op | op | 111.2 | 24.75 | op | 0.0005 / 0.143, 6.98 | 1.11, -69.99, 69.71, -0.36 |
-| slow_rcbcs_cold | 68.93 | 9.19 | 99.3 | 22.01 | op | 0.0008 / 0.049, 5.94 | 0.98, -61.83, 61.70, -0.05 |
-| slow_rcbcs_hot | 67.18 | 9.30 | 97.0 | 21.18 | op | 0.0065 / 0.029, 6.33 | 0.99, -62.55, 62.56, -0.03 |
+| slow_cold_hv | 71.49 | 8.69 | 105.1 | 23.62 | op, then 0.126 | 0.0005 / 0.134, 7.39 | 1.08, -68.12, 67.88, -0.23 |
+| fast_hot_lv | 68.88 | 9.15 | 104.0 | 23.18 | op, then 0.089 | 0.0011 / 0.026, 5.70 | 1.01, -63.58, 63.43, -0.10 |
+| fast_rcwcs_cold | op, op | op, op | 118.0 | 25.53 | op, then 0.220 | 0.0003 / 0.151, 6.75 | 1.10, -69.40, 68.81, -0.53 |
+| fast_rcwcs_hot | op, then 71.44 | op, then 8.66 | 111.2 | 24.75 | op, then 0.189 | 0.0005 / 0.143, 6.98 | 1.11, -69.99, 69.71, -0.36 |
+| slow_rcbcs_cold | 68.93 | 9.19 | 99.3 | 22.01 | op, then 0.051 | 0.0008 / 0.049, 5.94 | 0.98, -61.83, 61.70, -0.05 |
+| slow_rcbcs_hot | 67.18 | 9.30 | 97.0 | 21.18 | op, then 0.017 | 0.0065 / 0.029, 6.33 | 0.99, -62.55, 62.56, -0.03 |
 
 "op": the run lost its operating point ("trouble with xrx.xbias.xqb2");
-every startup run stopped at its first time point that way, as does the
-startup deck at tt with the cells as they stand (`signoff sim ... startup --corner
-tt`); the same startup run with the rppd tail and the first lvl_shift put
-back (scratch, slow_cold_hv) stopped the same way, so it is not from those
-changes. Nothing that ran misses a row: the lowest Zt is 67.18 dBohm
+every startup run of the first pass stopped at its first time point that
+way. Cause: the starting guesses then stood inside rx_top's .subckt and
+reached the startup deck's initial point (Operating point). "op, then X":
+the rerun (commit 00bbc4f with the startup deck of f057655) with the guesses in benches/guess_xrx.inc and
+the startup deck integrating trapezoidally (Comparator), on a scratch
+clone, every cell from its schematic (`signoff sim benches/crossings.toml
+startup --corner` all six, then `ac --corner fast_rcwcs_cold,fast_rcwcs_hot`):
+every startup run settles (0.017-0.220 us, limit 2), the ac deck converges
+at fast_rcwcs_hot (zt 71.44 dBohm, bw 8.66 GHz) and still finds no
+operating point at fast_rcwcs_cold (gmin and source stepping failed, the
+transient op was still running after 15 minutes). The receiver powers up
+at that crossing (startup 0.220 us; the cal deck, which reaches its
+operating point by a power-up, gave figures there), so this is the
+solver's operating point, as on the mismatch samples: listed as
+op-crossings in `signoff/pending`. Nothing that ran misses a row: the lowest Zt is 67.18 dBohm
 (slow_rcbcs_hot, limit 66), the lowest bandwidth 8.69 GHz, the lowest
 phase margin 97.0 deg. The light shift with no mismatch is largest with
 wcs passives under fast MOS (-0.53 mV cold, -0.36 mV hot), a systematic

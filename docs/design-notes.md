@@ -148,9 +148,10 @@ or the model.
     2 us, as the cal deck powers up): the nominal tt deck lost its
     operating point too ("Transient op failed, timestep too small", the
     same device), and samples 1 and 4 still failed; stopped after 3 min.
-    ngspice's transient op starts every source from zero at once and, with
-    the default integration and tolerances, stalls where the cal deck's own
-    power-up (trapezoidal, reltol 1e-4, 30 of 30 samples) does not. Three
+    ngspice's transient op, with its default integration and tolerances,
+    stalls where the cal deck's own power-up (trapezoidal, reltol 1e-4,
+    its own source ramps, 30 of 30 samples) does not; which of these
+    differences matters was not isolated. Three
     attempts (`noopiter`, the starting guesses, the transient op) leave the
     solver's operating point on samples where it was: op-mismatch stays in
     `signoff/pending`; no row depends on it.
@@ -764,7 +765,6 @@ from the kit's mismatch libraries with signoff's fixed seeds.
   shared the machine): 9 min 41 s in all, eye_mv 149.05, bit_errors 0,
   power_mw 51.73, vce_max_v 1.319 at tt, tia_core and the sections
   extracted.
-
 
 ## Crossings (benches/crossings.toml, `make crossings`, outside CI)
 

@@ -70,7 +70,7 @@ rload outp outn 100
 * photodiode: DC photocurrent from VPD into the pad (anode), dark, then
 * 25 uA from T0 + 380 ns (after DONE + 30 ns)
 ipd vpd pad pwl(0 0 {t0+380n} 0 {t0+380.1n} 25u)
-xrx pad outp outn cmp d5 d4 d3 d2 d1 d0 iref vdd vddl 0 rx_top
+xrx pad outp outn cmp d5 d4 d3 d2 d1 d0 0 iref vdd vddl 0 rx_top
 
 * --- clock and reset: sources with finite edges behind a source resistance,
 * into kit buffers at VDDL. 100 MHz, 100 ps edges, 50 ohm (a clock line

@@ -24,7 +24,7 @@ ipd vpd pad dc 25u ac 1
 iport2 0 xrx.xtia.tia_in dc 0 ac 0
 * CMP drives one logic input: 5 fF of gate and wire
 ccmp cmp 0 5f
-xrx pad outp outn cmp vddl 0 0 0 0 0 iref vdd vddl 0 rx_top
+xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
 .control
 op
 print v(pad) v(xrx.n2) v(xrx.xtia.tia_in)

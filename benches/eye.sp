@@ -14,7 +14,7 @@ xpd vpd pad pd_prbs7
 * CMP drives one logic input: 5 fF of gate and wire
 ccmp cmp 0 5f
 * DAC code 100000 (mid-scale) at VDDL levels
-xrx pad outp outn cmp vddl 0 0 0 0 0 iref vdd vddl 0 rx_top
+xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
 .option method=gear reltol=1e-4
 .control
 save v(outp) v(outn) vdd#branch vddl#branch v(vdd) v(vddl)

@@ -29,7 +29,7 @@ chbm HBM 0 100p ic={vhbm}
 rhbm HBM H1 1.5k
 lhbm H1 PAD 7.5u
 
-xrx PAD OUTP OUTN CMP D5 D4 D3 D2 D1 D0 IREF VDD VDDL 0 rx_top
+xrx PAD OUTP OUTN CMP D5 D4 D3 D2 D1 D0 RATE IREF VDD VDDL 0 rx_top
 
 rvdd VDD 0 1g
 rvddl VDDL 0 1g
@@ -40,6 +40,7 @@ rd3 D3 0 1meg
 rd2 D2 0 1meg
 rd1 D1 0 1meg
 rd0 D0 0 1meg
+rrate RATE 0 1meg
 riref IREF 0 1meg
 rcmp CMP 0 1meg
 

@@ -14,7 +14,7 @@ iref vdd iref pwl(0 0 10u 100u)
 rref vdd iref 10meg
 rload outp outn 100
 ccmp cmp 0 5f
-xrx pad outp outn cmp vddl 0 0 0 0 0 iref vdd vddl 0 rx_top
+xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
 * trapezoidal integration with reltol 1e-4, as the cmp and cal decks: with
 * gear the comparator's hysteresis snap just after the ramp stopped the run
 * at slow_cold on the schematic cells (docs/design-notes.md, Comparator)

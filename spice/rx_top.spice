@@ -27,11 +27,8 @@ RL2 N2A N2 {6.2832*5e9*l2/10}
 xesd2 N2 VDD VSS esd_sec2
 .ends rx_line
 
-* Ports: PAD photodiode pad; OUTP OUTN 100 ohm differential output;
-* CMP comparator output (0/VDDL); D5..D0 DAC code at VDDL levels (offset
-* binary, 100000 is mid-scale); IREF bench reference (100 uA into the pin);
-* VDD 2.5 V analog, VDDL 1.2 V logic, VSS ground.
-.subckt rx_top PAD OUTP OUTN CMP D5 D4 D3 D2 D1 D0 IREF VDD VDDL VSS
+* RATE (VDDL logic) is low for 10 Gb/s and high for 25 Gb/s
+.subckt rx_top PAD OUTP OUTN CMP D5 D4 D3 D2 D1 D0 RATE IREF VDD VDDL VSS
 xline PAD N2 VDD VSS rx_line
 xclamp VDD VSS rail_clamp
 xbias IREF VBN VBP VBCAS VBCAS2 VDD VSS bias_tree
@@ -50,6 +47,7 @@ xls3 D3 DH3 DB3 VDDL VDD VSS lvl_shift
 xls2 D2 DH2 DB2 VDDL VDD VSS lvl_shift
 xls1 D1 DH1 DB1 VDDL VDD VSS lvl_shift
 xls0 D0 DH0 DB0 VDDL VDD VSS lvl_shift
+xls6 RATE PK PKB VDDL VDD VSS lvl_shift
 xdac DH5 DH4 DH3 DH2 DH1 DH0 DB5 DB4 DB3 DB2 DB1 DB0 OUTP OUTN VSS VBN offset_dac
 xcmp OUTP OUTN CMP VDD VDDL VSS VBN comparator
 

@@ -11,7 +11,7 @@
 .include @ROOT@/benches/guess_xrx.inc
 ipd vpd pad dc @IDC@ ac 1
 ccmp cmp 0 5f
-xrx pad outp outn cmp vddl 0 0 0 0 0 iref vdd vddl 0 rx_top
+xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
 .control
 op
 ac lin 1 1e8 1e8

@@ -28,10 +28,11 @@
 //      circuit's SIG path has REF's gain (equal resistors), so the model
 //      leaks (LPF_KREF - LPF_KSIG) of the mean's TIA swing: about -2 mV at
 //      the output for a 25 uA mean at tt. Dark (calibration) it is zero.
-//   4. Post-amplifier into its load (50 ohm a side on chip, 100 ohm
-//      differential, the DAC and comparator inputs), one output pole and
-//      the differential pair's limit:
-//        v_pa = 1/(1 + s/pp) PA_VSAT_V tanh(PA_GAIN (v_ref - v_sig) / PA_VSAT_V),
+//   4. ctle (RATE low), loaded by the post-amp, and the post-amplifier
+//      into its load (50 ohm a side on chip, 100 ohm differential, the DAC
+//      and comparator inputs), one output pole and the pair's limit:
+//        v_ct = CTLE_GAIN (v_ref - v_sig),
+//        v_pa = 1/(1 + s/pp) PA_VSAT_V tanh(PA_GAIN v_ct / PA_VSAT_V),
 //        pp = 2 pi PA_F_HZ.
 //   5. Offset DAC, offset binary, 100000 at mid-scale, its current into the
 //      same loads (through the same output pole):
@@ -78,6 +79,8 @@ module rx_model #(
   parameter real LPF_KSIG   = 0.9582,  // SIG / TIA_OUT at 100 MHz
   parameter real LPF_KREF   = 0.9814,  // REF / TIA_OUT at 1 kHz
   parameter real LPF_F_HZ   = 2.735e6, // REF's corner
+  // --- ctle (model bench, ctle loaded by the post-amp, RATE low) ---
+  parameter real CTLE_GAIN  = 1.0,     // (CTP-CTN)/(INP-INN) at 100 MHz
   // --- post-amplifier (model bench, postamp into its load) ---
   parameter real PA_GAIN    = 3.433,   // (OUTP-OUTN)/(INP-INN) at 100 MHz
   parameter real PA_F_HZ    = 46.25e9, // output pole
@@ -158,7 +161,7 @@ module rx_model #(
     v_sig = LPF_KSIG * v_tia;
     v_tia0 = v_tia;
     // 4. post-amplifier: the pair's limit, then the output pole
-    v_lim = PA_VSAT_V * tanh_r(PA_GAIN * (v_ref - v_sig) / PA_VSAT_V);
+    v_lim = PA_VSAT_V * tanh_r(PA_GAIN * CTLE_GAIN * (v_ref - v_sig) / PA_VSAT_V);
     v_pa = P_C1 * v_pa + P_C2 * (v_lim0 + v_lim);
     v_lim0 = v_lim;
     // 5. offset and DAC into the same loads
@@ -186,7 +189,7 @@ module rx_model #(
     v_tia0 = v_tia;
     v_ref = LPF_KREF * v_tia;
     v_sig = LPF_KSIG * v_tia;
-    v_lim = PA_VSAT_V * tanh_r(PA_GAIN * (v_ref - v_sig) / PA_VSAT_V);
+    v_lim = PA_VSAT_V * tanh_r(PA_GAIN * CTLE_GAIN * (v_ref - v_sig) / PA_VSAT_V);
     v_lim0 = v_lim;
     v_pa = v_lim;
     if (!$isunknown(code)) u_dac = v_os + ($itor(code) - 32.0) * DAC_STEP_V;

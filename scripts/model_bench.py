@@ -11,19 +11,23 @@ At the corner signoff sets, in $SIGNOFF_DIR, every deck at the ac deck's
               TIA_F0_HZ, TIA_Q: the second-order low-pass with the -3 dB
               point and the peaking of |Z| over its value at 100 MHz
   2. lpf      ref_lpf driven at the TIA's output level, loaded by the
-              post-amplifier (benches/model/lpf.sp):
+              ctle and the post-amplifier (benches/model/lpf.sp):
               LPF_KSIG = |V(SIG)/V(IN)| at 100 MHz, LPF_KREF = |V(REF)/V(IN)|
               at 1 kHz, LPF_F_HZ = REF's -3 dB point
-  3. pa_dac   the post-amplifier into its load with the DAC and comparator
+  3. ctle     the ctle driven at REF and SIG's levels, loaded by the
+              post-amplifier (benches/model/ctle.sp), RATE low and high:
+              CTLE_GAIN = |(V(CTP)-V(CTN))/(V(INP)-V(INN))| at 100 MHz,
+              RATE low
+  4. pa_dac   the post-amplifier into its load with the DAC and comparator
               on its outputs (benches/model/pa_dac.sp):
               PA_GAIN = |(V(OUTP)-V(OUTN))/(V(INP)-V(INN))| at 100 MHz,
               PA_F_HZ = its pole, fitted over 100 MHz-30 GHz,
               PA_VSAT_V = half the output span at +-0.4 V in,
               DAC_STEP_V = (V(111111) - V(000000)) / 63
-  4. the model, rx_model.sv in Icarus with those parameters, on a 100 MHz
+  5. the model, rx_model.sv in Icarus with those parameters, on a 100 MHz
      sine of photocurrent about the same mean: Zt_model by a least-squares
      sine fit of OUTP-OUTN (benches/model/zt_tb.sv)
-  5. rx       the whole receiver at the same point, ac at 100 MHz
+  6. rx       the whole receiver at the same point, ac at 100 MHz
      (benches/model/rx.sp, the ac deck's method): Zt_receiver
 Prints zt_err_db = |20 log10(Zt_model / Zt_receiver)|, both Zt and every
 parameter (name = number). The receiver's own Zt is never a parameter of the
@@ -153,6 +157,19 @@ def lpf_params(run_dir):
     return {"LPF_KSIG": ksig, "LPF_KREF": kref, "LPF_F_HZ": fr}, {}
 
 
+def ctle_params(run_dir):
+    d = mf.read_columns(run_dir / "ctle_ac.txt", 4)
+    f = d[:, 0]
+    g = d[:, 1] + 1j * d[:, 3]
+    d25 = mf.read_columns(run_dir / "ctle25_ac.txt", 4)
+    g25 = d25[:, 1] + 1j * d25[:, 3]
+    g100 = abs(mf.at_freq(f, g, F_ZT))
+    g25_100 = abs(mf.at_freq(d25[:, 0], g25, F_ZT))
+    boost = abs(mf.at_freq(d25[:, 0], g25, 12.5e9)) / g25_100
+    return {"CTLE_GAIN": g100}, {
+        "ctle_gain25": g25_100, "ctle_boost_db": 20 * np.log10(boost)}
+
+
 def pa_params(run_dir):
     d = mf.read_columns(run_dir / "pa_ac.txt", 4)
     f = d[:, 0]
@@ -227,7 +244,14 @@ def main():
     p, i = lpf_params(run_dir)
     params.update(p)
     info.update(i)
-    run_spice("pa_dac", run_dir, {**base, "VREF": f"{vref:.6f}", "VSIG": f"{vsig:.6f}",
+    run_spice("ctle", run_dir, {**base, "VREF": f"{vref:.6f}", "VSIG": f"{vsig:.6f}",
+                                "VDDL": f"{vddl:g}"}, "ctle_deck_done")
+    vctp = read_print(run_dir / "ctle_op.txt", "v(ctp)")
+    vctn = read_print(run_dir / "ctle_op.txt", "v(ctn)")
+    p, i = ctle_params(run_dir)
+    params.update(p)
+    info.update(i)
+    run_spice("pa_dac", run_dir, {**base, "VCTP": f"{vctp:.6f}", "VCTN": f"{vctn:.6f}",
                                   "VDDL": f"{vddl:g}"}, "pa_dac_deck_done")
     p, i = pa_params(run_dir)
     params.update(p)

@@ -218,6 +218,28 @@ def test_pa_params(tmp_path):
         mb.pa_params(tmp_path)
 
 
+def test_ctle_params(tmp_path):
+    f = np.logspace(6, 11, 251)
+    flat = 1.12 / (1 + 1j * f / 40e9)
+    # a zero at 3 GHz and two poles at 20 GHz: about 11 dB up at 12.5 GHz
+    boost = 0.95 * (1 + 1j * f / 3e9) / (1 + 1j * f / 20e9) ** 2
+    for name, g in (("ctle_ac.txt", flat), ("ctle25_ac.txt", boost)):
+        np.savetxt(tmp_path / name, np.column_stack([f, g.real, f, g.imag]), fmt=" %.10e")
+    p, info = mb.ctle_params(tmp_path)
+    assert p["CTLE_GAIN"] == pytest.approx(1.12, rel=1e-3)
+    assert info["ctle_gain25"] == pytest.approx(0.95, rel=1e-3)
+    b = abs((1 + 12.5j / 3) / (1 + 12.5j / 20) ** 2)
+    assert info["ctle_boost_db"] == pytest.approx(20 * np.log10(b), abs=0.01)
+    # the modes swapped: the boost then reads as a loss
+    (tmp_path / "ctle_ac.txt").rename(tmp_path / "x.txt")
+    (tmp_path / "ctle25_ac.txt").rename(tmp_path / "ctle_ac.txt")
+    (tmp_path / "x.txt").rename(tmp_path / "ctle25_ac.txt")
+    assert mb.ctle_params(tmp_path)[1]["ctle_boost_db"] < -0.1
+    (tmp_path / "ctle25_ac.txt").write_text("1e6 garbled\n")
+    with pytest.raises(mf.ModelFitError):
+        mb.ctle_params(tmp_path)
+
+
 def test_params_svh():
     text = mb.params_svh({"RF_OHM": 1077.38, "PA_GAIN": 3.47}, "tt")
     assert "`define RX_MODEL_PARAMS .RF_OHM(1077.38), .PA_GAIN(3.47)\n" in text

@@ -13,10 +13,14 @@ vin vs 0 dc @VTOUT@ ac 1
 rsrc vs in 10
 xbias iref vbn vbp vbcas vbcas2 vdd 0 bias_tree
 xlpf in ref sig 0 ref_lpf
-xpa ref sig outp outn vdd 0 vbn vbcas2 postamp
+xrate 0 pk pkb vddl vdd 0 lvl_shift
+xctle ref sig ctp ctn pk pkb vdd 0 vbn vbcas2 ctle
+xpa ctp ctn outp outn vdd 0 vbn vbcas2 postamp
 xw_tout in 0 cparasitic c=10f
 xw_ref ref 0 cparasitic c=5f
 xw_sig sig 0 cparasitic c=5f
+xw_ctp ctp 0 cparasitic c=5f
+xw_ctn ctn 0 cparasitic c=5f
 xw_outp outp 0 cparasitic c=20f
 xw_outn outn 0 cparasitic c=20f
 .nodeset v(vbn)=0.93 v(vbp)={vdd-1.05} v(vbcas)=1.7 v(vbcas2)={vdd-0.47}

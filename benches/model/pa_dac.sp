@@ -1,16 +1,10 @@
-* model bench, blocks 3 and 4: the post-amplifier into its load, and the
+* model bench, blocks 4 and 5: the post-amplifier into its load, and the
 * offset DAC into the same loads, at the mean photocurrent
 * Written into $SIGNOFF_DIR by scripts/model_bench.py (@...@ fields).
-* INP and INN are held at the levels of REF and SIG (@VREF@ and @VSIG@ V,
-* the tia deck's operating point) by bench sources through 100 ohm a side
-* (the order of ref_lpf's output impedance at 100 MHz: 90 ohm on REF, about
-* 500 on SIG); the differential stimulus vd splits half a side. The gain
-* is taken at the pins, (V(OUTP)-V(OUTN)) / (V(INP)-V(INN)), so the
-* source's divider stays in the lpf deck's figures, where the post-amp
-* loads ref_lpf. Load as in rx_top: 100 ohm
-* differential, 20 fF of wire a side, the DAC (behind six level shifters
-* from VDDL-level code sources) and the comparator, whose output drives
-* 5 fF. Biased by bias_tree from the 100 uA reference.
+* INP and INN are held at the ctle's output levels (@VCTP@ and @VCTN@ V,
+* the ctle deck's operating point) through 100 ohm a side; the gain is
+* taken at the pins, so the source's divider stays in the ctle deck's
+* figures, where the post-amp loads the ctle. Load as in rx_top.
 * AC: the gain at the pins, 1 MHz to 100 GHz, code 100000.
 * DC: vd from -0.4 to 0.4 V, for the pair's output limit.
 * OP at codes 000000, 100000 and 111111: the DAC's step.
@@ -19,10 +13,10 @@
 .include @ROOT@/benches/model/supplies.inc
 vd vd 0 dc 0 ac 1
 ep sp 0 vp0 0 1
-vp0 vp0 0 dc @VREF@
+vp0 vp0 0 dc @VCTP@
 ep2 spp sp vd 0 0.5
 en sn 0 vn0 0 1
-vn0 vn0 0 dc @VSIG@
+vn0 vn0 0 dc @VCTN@
 en2 snn sn vd 0 -0.5
 rsp spp inp 100
 rsn snn inn 100

@@ -2,7 +2,7 @@
 * Written into $SIGNOFF_DIR by scripts/model_bench.py, which replaces the
 * @...@ fields. Same blocks and wiring as rx_top from the pad to the
 * post-amplifier's load (the loop deck's surroundings): the line and the
-* TIA, loaded by ref_lpf and the post-amplifier into 100 ohm, biased by
+* TIA, loaded by ref_lpf, the ctle and the post-amplifier into 100 ohm, biased by
 * bias_tree from the 100 uA reference, the rail clamp on VDD. The DAC and
 * comparator hang on OUTP/OUTN, off the TIA, and are left out here.
 * Three AC runs at the operating point of @IDC@ A of photocurrent (the ac
@@ -23,11 +23,15 @@ xtia n2 tout fb vdd 0 vbcas vbn vbp tia_core
 vprobe tout fb dc 0 ac 1
 iprobe 0 tout dc 0 ac 0
 xlpf tout ref sig 0 ref_lpf
-xpa ref sig outp outn vdd 0 vbn vbcas2 postamp
+xrate 0 pk pkb vddl vdd 0 lvl_shift
+xctle ref sig ctp ctn pk pkb vdd 0 vbn vbcas2 ctle
+xpa ctp ctn outp outn vdd 0 vbn vbcas2 postamp
 * the wire loads of rx_top on these nets
 xw_tout tout 0 cparasitic c=10f
 xw_ref ref 0 cparasitic c=5f
 xw_sig sig 0 cparasitic c=5f
+xw_ctp ctp 0 cparasitic c=5f
+xw_ctn ctn 0 cparasitic c=5f
 xw_outp outp 0 cparasitic c=20f
 xw_outn outn 0 cparasitic c=20f
 .nodeset v(vbn)=0.93 v(vbp)={vdd-1.05} v(vbcas)=1.7 v(vbcas2)={vdd-0.47}

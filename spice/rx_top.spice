@@ -36,9 +36,11 @@ xbias IREF VBN VBP VBCAS VBCAS2 VDD VSS bias_tree
 * TIA: OUT and FB (the feedback network's end) join here, on TIA_OUT.
 xtia N2 TIA_OUT TIA_OUT VDD VSS VBCAS VBN VBP tia_core
 xlpf TIA_OUT REF SIG VSS ref_lpf
-* TIA_OUT falls with light and drives the inverting input (SIG on INN), so
-* light makes OUTP-OUTN positive (design review DR3).
-xpa REF SIG OUTP OUTN VDD VSS VBN VBCAS2 postamp
+* TIA_OUT falls with light and drives the inverting input (SIG on INN) of the
+* ctle, which is non-inverting from INP to OUTP like the post-amp, so light
+* makes OUTP-OUTN positive (design review DR3). PK closes the ctle's boost.
+xctle REF SIG CTP CTN PK PKB VDD VSS VBN VBCAS2 ctle
+xpa CTP CTN OUTP OUTN VDD VSS VBN VBCAS2 postamp
 
 * Offset DAC behind six level shifters: Dk high sinks bit k from OUTN.
 xls5 D5 DH5 DB5 VDDL VDD VSS lvl_shift
@@ -55,6 +57,8 @@ xcmp OUTP OUTN CMP VDD VDDL VSS VBN comparator
 xw_tout TIA_OUT VSS cparasitic c=10f
 xw_ref REF VSS cparasitic c=5f
 xw_sig SIG VSS cparasitic c=5f
+xw_ctp CTP VSS cparasitic c=10f
+xw_ctn CTN VSS cparasitic c=10f
 xw_outp OUTP VSS cparasitic c=20f
 xw_outn OUTN VSS cparasitic c=20f
 xw_vdd VDD VSS cparasitic c=200f

@@ -16,8 +16,12 @@ xtia n2 tout fb vdd 0 vbcas vbn vbp tia_core
 vprobe tout fb dc 0 ac 1
 iprobe 0 tout dc 0 ac 0
 xlpf tout ref sig 0 ref_lpf
-xpa ref sig outp outn vdd 0 vbn vbcas2 postamp
+xrate 0 pk pkb vddl vdd 0 lvl_shift
+xctle ref sig ctp ctn pk pkb vdd 0 vbn vbcas2 ctle
+xpa ctp ctn outp outn vdd 0 vbn vbcas2 postamp
 xw_tout tout 0 cparasitic c=10f
+xw_ctp ctp 0 cparasitic c=10f
+xw_ctn ctn 0 cparasitic c=10f
 * Starting guess for the operating point on this deck's own nets (the
 * receiver's decks guess the same nets inside rx_top)
 .nodeset v(vbn)=0.93 v(vbp)={vdd-1.05} v(vbcas)=1.7 v(vbcas2)={vdd-0.47}

@@ -30,8 +30,8 @@ xpa ctp ctn outp outn vdd 0 vbn vbcas2 postamp
 xw_tout tout 0 cparasitic c=10f
 xw_ref ref 0 cparasitic c=5f
 xw_sig sig 0 cparasitic c=5f
-xw_ctp ctp 0 cparasitic c=5f
-xw_ctn ctn 0 cparasitic c=5f
+xw_ctp ctp 0 cparasitic c=10f
+xw_ctn ctn 0 cparasitic c=10f
 xw_outp outp 0 cparasitic c=20f
 xw_outn outn 0 cparasitic c=20f
 .nodeset v(vbn)=0.93 v(vbp)={vdd-1.05} v(vbcas)=1.7 v(vbcas2)={vdd-0.47}

@@ -8,10 +8,9 @@ T {esd_sec2: one section of the distributed ESD line. A dual diode from the drai
 sg13_hv devices: the PMOS drain-N-well diode conducts IO -> VDD (pulses above VDD, into the rail clamp),
 the NMOS drain-substrate diode conducts VSS -> IO (pulses below VSS). Gate and source sit on the rail, so
 both are off in use; beyond the rail each also conducts as a diode-connected MOS.
-Sized with L1, L2 and the TIA's input resistance as one singly terminated ladder (design notes, ESD network,
-the three attempts): the shunt elements grow toward the TIA, so sec2, at N2 beside R_IN, is the larger section,
-and its NMOS sets TIA_IN at -1 kV. 50 NMOS and 30 PMOS narrow-drain pairs (about 315 fF at 0.9 V, tt).
-Drawn by layout/esd_sec2.py.} -40 -330 0 0 0.25 0.25 {}
+Sized with L1, L2 and the TIA's input impedance as one ladder for both rates (design notes, ESD line for both
+rates). sec2, at N2 beside R_IN, stays the larger section: its NMOS sets TIA_IN at -1 kV. 50 NMOS and 15 PMOS
+narrow-drain pairs (about 270 fF at 0.9 V, tt). Drawn by layout/esd_sec2.py.} -40 -330 0 0 0.25 0.25 {}
 C {iopin.sym} -40 -140 0 0 {name=p1 lab=IO}
 C {iopin.sym} -40 -110 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -40 -80 0 0 {name=p3 lab=VSS}
@@ -28,11 +27,11 @@ pd = 2 x (5u + 0.38u); two outer 0.34 um sources. l = 0.45u (minimum: most
 channel current beyond the rail per fF). Pairs as m copies, not one ng=2m device:
 the kit's substrate resistance in series with the junction grows with ng per device. 50 pairs (500 um): about 225 fF at 0.9 V;
 TIA_IN follows N2 at -1 kV, so this NMOS sets the -1 kV peak.} 100 60 0 0 0.2 0.2 {}
-C {sym/esd_pmos.sym} 600 0 0 0 {name=MP model=sg13_hv_pmos spiceprefix=X w=10u l=0.4u ng=2 m=30
+C {sym/esd_pmos.sym} 600 0 0 0 {name=MP model=sg13_hv_pmos spiceprefix=X w=10u l=0.4u ng=2 m=15
 ad=1.9p pd=10.76u as=3.4p ps=21.36u}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 620 30 0 0 {name=l7 lab=IO}
 C {lab_pin.sym} 620 0 0 0 {name=l8 lab=VDD}
 T {MP: 30 finger pairs drawn like MN (same 0.38 um drain stripe, l = 0.4u minimum).
-30 pairs (300 um): about 90 fF at 0.9 V (N-well bias 1.6 V); the +1 kV path into the rail clamp.} 500 60 0 0 0.2 0.2 {}
+15 pairs (150 um): about 45 fF at 0.9 V (N-well bias 1.6 V); the +1 kV path into the rail clamp, with sec1's 22.} 500 60 0 0 0.2 0.2 {}

@@ -8,12 +8,13 @@
 * split by L1 and L2, form an artificial line into the TIA instead of one
 * lumped capacitance (the specification, The product).
 .subckt rx_line PAD N2 VDD VSS
-* L1, L2 sized with the sections and the TIA's input resistance as one
-* singly terminated ladder (design notes, ESD network): 1.5 and 2.0 nH with
-* esd_sec1 (about 250 fF) and esd_sec2 (about 315 fF) give 8.7 GHz at
-* slow_hot (schematic), and the inductance grows toward the TIA as the
-* shunt elements do.
-.param l1=1.5n l2=2.0n
+* L1, L2 sized with the sections and the TIA's input impedance as one
+* ladder for both rates (design notes, ESD line for both rates).
+* L1 0.7 nH: N0 and esd_sec1 then swing against each other near 21 GHz,
+* out of the band up to 20 GHz (14-15 GHz with 1.5 nH, design review DR18).
+* L2 1.6 nH: its rise below 5 GHz holds the noise at slow_hot at 0.81 uA.
+* A smaller L2 gains Zt at 12.5 GHz and costs noise there.
+.param l1=0.7n l2=1.6n
 * 80 um pad on TopMetal2: about 31 fF from the kit's extraction table
 * (3.23 aF/um2 area, 31 aF/um fringe), plus 4 fF of pad-to-line wiring.
 xpad PAD bondpad size=80u shape=0 padtype=0

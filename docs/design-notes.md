@@ -1032,3 +1032,98 @@ the other cells schematic), unless a line says otherwise.
 - **The make rule went on after that error**: `datasheet_plots.py ... | tee`
   hid the script's exit status, and the eye plot at tt was drawn anyway.
   Fix: `set -o pipefail` in the rule.
+
+## ESD line for both rates (rx_line, esd_sec1, esd_sec2; design review DR18, DR22)
+
+The line was resized so that one set of off-core inductors serves both
+rates: no mode up to 20 GHz, Zt at 12.5 GHz as high as the 10 Gb/s rows
+allow, noise at slow_hot held near today's figure. R_IN (20 ohm, 10u/0.5u)
+and the loop gain (24.7 dB at 100 MHz, tt) are unchanged in every attempt
+below. Unless marked, figures come from `signoff sim
+signoff/cutoffset_tia.toml ac|noise|hbm|eye --corner C --out DIR` on the
+branch as it stood for that attempt, so esd_sec1, esd_sec2 and tia_core are
+their extracted layouts. "Zt 12.5" is Zt at 12.5 GHz less Zt at 100 MHz,
+read from the ac deck's zt.dat; the mode is the largest group delay of
+V(OUTP)-V(OUTN) over 1-20 GHz and its frequency, from the same file.
+
+- **Nodal model of the line, calibrated on the extracted receiver.** A
+  scratch copy of the ac deck with a 0 V source in place of the line gave
+  the TIA's input impedance and its output per input current (slow_hot, tt,
+  fast_hot); three .noise runs of the same deck with 0, 100 and 300 fF on
+  the TIA's input gave its input noise current, voltage and their
+  correlation against frequency. The line (N0 135 fF, L1 and L2 with Q = 10
+  at 5 GHz, each section a capacitor in series with its junction
+  resistance, 0.4 ps, fitted to today's peaking) closed around them
+  reproduces today's runs: Zt 12.5 -12.30 against -12.06 dB and the mode
+  at 14.36 against 14.34 GHz (slow_hot), noise 0.800 against 0.809 uA
+  (slow_hot) and 0.670 against 0.672 uA (tt).
+  The TIA's input is not a resistor at the top of the band: its real part
+  rises from 76 ohm at 100 MHz to 290 ohm at 12.5 GHz at slow_hot (94 ohm
+  at tt), and the TIA's own output per input current rises 5 dB there.
+- **What the model showed.** A line counted as free of the mode had its
+  largest group delay over 1-20 GHz under 200-250 ps at slow_hot, tt and
+  fast_hot, peaking under 1 dB at slow_hot (1.5 dB elsewhere) and at most
+  2.2 dB of dip at 5 GHz. With today's total (about 630 fF extracted), the
+  best line that meets 0.81 uA at slow_hot and those conditions has Zt 12.5
+  near -21 dB at slow_hot. With the larger section on N1 (the two cells
+  swapped in rx_line, no layout change) no L1 (0.3-2.5 nH) and L2
+  (0.5-2.8 nH) met 0.81 uA and those conditions together, so the swap was
+  not tried on the circuit. The total section capacitance is the lever:
+  at the same noise and with no mode, Zt 12.5 at slow_hot moves about 1 dB
+  for every 10 fF taken off.
+  L1 is set by the mode between N0 and esd_sec1 (near 21 GHz at 0.7 nH),
+  L2 by the noise at slow_hot, which rises as L2 shrinks because the line's
+  rise below 5 GHz lowers the input-referred density.
+- **First noise model 2.5 times too high (2.0 uA at slow_hot).** Cause: the
+  TIA's input noise was referred to the photocurrent through the current
+  into the loaded TIA, not through the line's short-circuit current at N2.
+  Fix: the short-circuit transfer; 0.800 against 0.809 uA.
+- **Attempt A lost the operating point at fast_cold.** The ac deck failed
+  dynamic and true gmin stepping and source stepping, then the transient
+  op ("timestep too small ... trouble with xrx.xbias.xqb2"); its noise deck
+  was still in the transient op after 8 minutes and was stopped. Only L1
+  and L2 differ from today's line there (series R 9.4 against 11.0 ohm in
+  all), which is the sensitivity already described under Operating point.
+  Not mended here: attempts B and C converged at all five corners, and so
+  does the kept line. The scratch decks of the model stalled in the
+  transient op at fast_cold as well and were stopped after 5 minutes.
+- **Three attempts.** ac and noise at five corners, hbm at slow_hot.
+  Sections are the schematic's figures at 0.9 V, tt (4.5 fF an NMOS pair,
+  3.0 fF a PMOS pair); bw and peaking are the worst of five corners.
+
+  | | L1, L2 nH | N1, N2 fF (pairs N+P) | bw GHz | peaking dB | gd spread 1-8 GHz, slow_hot | mode, slow_hot; tt | irn slow_hot uA | Zt 12.5 slow_hot / tt dB | vin_peak_v +1 / -1 kV | Q1 Ib, rise +1 kV |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | today | 1.5, 2.0 | 248 (35+30), 315 (50+30) | 9.18 slow_cold | 3.63 fast_cold | 70 ps | 14.34 GHz 398 ps; 14.34 GHz 388 ps | 0.809 | -12.06 / -6.94 | not run here (1.96 worst, CI run of c047e5c) | not run here |
+  | A | 0.6, 2.4 | 248 (35+30), 315 (50+30) | 7.67 slow_cold (fast_cold lost) | 1.40 fast_hot | 57 ps | none, 143 ps at 7.9 GHz; none, 106 ps at 6.4 GHz | 0.815 | -22.47 / -16.75 | 1.91 / 1.89 | 83 mA, 266 K |
+  | B (kept) | 0.7, 1.6 | 201 (30+22), 270 (50+15) | 10.55 slow_hot | 1.35 fast_cold | 13 ps | 175 ps at 9.9 GHz (0.03 dB); 102 ps at 10.4 GHz | 0.807 | -13.46 / -7.72 | 2.40 / 2.14 | 115 mA, 461 K |
+  | C | 0.7, 1.5 | 180 (20+30), 270 (40+30) | 11.02 slow_hot | 1.48 fast_cold | 13 ps | 188 ps at 10.1 GHz (0.77 dB); 106 ps at 10.9 GHz | 0.789 | -11.51 / -5.78 | 2.00 / 2.71 | 89 mA, 300 K |
+
+  The model had predicted, at slow_hot: A -22.37 dB, 0.804 uA, 7.96 GHz;
+  B -13.42 dB, 0.798 uA, 10.55 GHz; C -11.81 dB, 0.788 uA, 10.96 GHz.
+  A removes the mode with today's sections but costs about 10 dB at
+  12.5 GHz and the fast_cold operating point. B and C leave a milder
+  feature at 9.5-10 GHz at slow_hot only, where the TIA's input impedance
+  is rising (175-188 ps against 398 ps today; at most 144 ps at the other
+  corners). In the hbm runs, PMOS pairs set the +1 kV side (37 pairs in B,
+  60 in C) and the NMOS pairs on N2 the -1 kV side (50 in B, 40 in C).
+  C fails the hbm stretch row at -1 kV; B meets it, at the price of Q1's
+  base current at +1 kV (115 mA against 83 mA with today's sections).
+  The inductors' series R (Q = 10 at 5 GHz, 2.2 and 5.0 ohm in B) also
+  carries the zap's current in the hbm deck, so smaller inductors take
+  part of that ballast away.
+- **Kept: attempt B.** Every binding row holds at every corner with
+  margin on the 10 Gb/s side: noise 0.584-0.807 uA, bw 10.55-11.28 GHz,
+  zt unchanged (68.99-71.48 dBohm), the 7 GHz stretch met. Zt 12.5 is
+  -13.46 (slow_hot), -11.00 (slow_cold), -7.72 (tt), -6.19 (fast_cold) and
+  -5.80 dB (fast_hot): at slow_hot the ctle needs about 13.5 dB, more than
+  the 10-12 dB it is expected to bring. Extracted section capacitance over
+  the five corners (`signoff run signoff/esd_sec1.toml`, esd_sec2): 221.1-
+  230.5 fF and 304.8-315.3 fF, inside the windows moved with them (151-251
+  and 203-338 fF, the schematic's 201 and 271 fF at tt +-25%); DRC 0, LVS
+  match, the layout fault caught. hbm at tt: 2.16 V (+1 kV), 2.01 V
+  (-1 kV), Q1 115 mA and 417 K (today 1.84 V, 85 mA, 258 K).
+- **Left open.** Q1's base current at +1 kV is higher than today's (no
+  row judges it). The model puts a split between B and C (esd_sec1 25 NMOS
+  and 25 PMOS pairs, esd_sec2 50 and 20, L1 0.7 nH, L2 1.6 nH) at B's ac
+  and noise figures (-13.77 dB, 0.799 uA at slow_hot) with 45 PMOS pairs
+  on the +1 kV side; it was not run, the three attempts being spent.

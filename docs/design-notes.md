@@ -1120,8 +1120,21 @@ V(OUTP)-V(OUTN) over 1-20 GHz and its frequency, from the same file.
   the five corners (`signoff run signoff/esd_sec1.toml`, esd_sec2): 221.1-
   230.5 fF and 304.8-315.3 fF, inside the windows moved with them (151-251
   and 203-338 fF, the schematic's 201 and 271 fF at tt +-25%); DRC 0, LVS
-  match, the layout fault caught. hbm at tt: 2.16 V (+1 kV), 2.01 V
-  (-1 kV), Q1 115 mA and 417 K (today 1.84 V, 85 mA, 258 K).
+  match, the layout fault caught.
+- **Kept line, the other benches.** Eye at slow_hot: 133.9 mV, 0 bit
+  errors, 47.3 mW, largest VCE 1.242 V (today 127.6 mV). Loop phase margin
+  89.5 (slow_hot) to 101.1 deg (fast_cold). Startup at slow_cold 0.127 us.
+  hbm at every corner (the row's figure, then Q1 at +1 kV):
+
+  | corner | vin_peak_v | +1 kV V | -1 kV V | vdd_peak_v | Q1 Ib | Q1 rise |
+  |---|---|---|---|---|---|---|
+  | slow_hot | 2.399 | 2.399 | 2.143 | 1.49 | 114.7 mA | 461 K |
+  | tt | 2.162 | 2.162 | 2.012 | 1.36 | 114.7 mA | 417 K |
+  | slow_cold | 2.314 | 2.314 | 2.090 | 1.45 | 113.3 mA | 440 K |
+  | fast_cold | 1.977 | 1.977 | 1.900 | 1.25 | 115.8 mA | 386 K |
+  | fast_hot | 2.068 | 2.068 | 1.974 | 1.30 | 119.4 mA | 415 K |
+
+  Today's line at tt, extracted: 1.84 V, 85 mA, 258 K.
 - **Left open.** Q1's base current at +1 kV is higher than today's (no
   row judges it). The model puts a split between B and C (esd_sec1 25 NMOS
   and 25 PMOS pairs, esd_sec2 50 and 20, L1 0.7 nH, L2 1.6 nH) at B's ac

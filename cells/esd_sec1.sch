@@ -21,7 +21,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=IO}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 220 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
-T {MN: 35 finger pairs, each w=10u (2 x 5 um) around one 0.38 um drain stripe
+T {MN: 30 finger pairs, each w=10u (2 x 5 um) around one 0.38 um drain stripe
 (one contact column: the kit's junction series resistance is 5000 l/w per device,
 so the HBM current per fF grows as the drain narrows): ad = 5u x 0.38u,
 pd = 2 x (5u + 0.38u); two outer 0.34 um sources. l = 0.45u (minimum: most
@@ -34,5 +34,6 @@ C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 620 30 0 0 {name=l7 lab=IO}
 C {lab_pin.sym} 620 0 0 0 {name=l8 lab=VDD}
-T {MP: 30 finger pairs drawn like MN (same 0.38 um drain stripe, l = 0.4u minimum).
-22 pairs (220 um): about 66 fF at 0.9 V (N-well bias 1.6 V); the +1 kV path into the rail clamp.} 500 60 0 0 0.2 0.2 {}
+T {MP: 22 finger pairs drawn like MN (same 0.38 um drain stripe, l = 0.4u minimum).
+22 pairs (220 um): about 66 fF at 0.9 V (N-well bias 1.6 V); the +1 kV path into the rail clamp
+(fewer pairs raise Q1's base current at +1 kV, more lower Zt at 12.5 GHz).} 500 60 0 0 0.2 0.2 {}

@@ -33,5 +33,6 @@ C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 620 30 0 0 {name=l7 lab=IO}
 C {lab_pin.sym} 620 0 0 0 {name=l8 lab=VDD}
-T {MP: 30 finger pairs drawn like MN (same 0.38 um drain stripe, l = 0.4u minimum).
-15 pairs (150 um): about 45 fF at 0.9 V (N-well bias 1.6 V); the +1 kV path into the rail clamp, with sec1's 22.} 500 60 0 0 0.2 0.2 {}
+T {MP: 15 finger pairs drawn like MN (same 0.38 um drain stripe, l = 0.4u minimum).
+15 pairs (150 um): about 45 fF at 0.9 V (N-well bias 1.6 V); the +1 kV path into the rail clamp, with sec1's 22
+(fewer pairs raise Q1's base current at +1 kV, more lower Zt at 12.5 GHz).} 500 60 0 0 0.2 0.2 {}

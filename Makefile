@@ -1,6 +1,6 @@
 # CutOffset TIA: build from source.
 #   make netlists   xschem schematics in cells/ -> build/netlists/CELL.spice
-#   make stim       PRBS7 stimulus for the eye bench -> build/stim/
+#   make stim       PRBS7 stimulus of the eye benches, 10 and 25 Gb/s -> build/stim/
 #   make deps       the Python packages of requirements.txt
 #   make test       the measurement code's tests
 #   make eye        the receiver at tt (drawn cells extracted): eye figures and build/eye/eye_tt.png
@@ -38,11 +38,11 @@ build/netlists/%.spice: cells/%.sch $(wildcard cells/sym/*.sym)
 	@if grep -qiE 'not found|error' build/netlists/$*.log; then cat build/netlists/$*.log; rm -f $@; exit 1; fi
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-stim: build/stim/prbs7.inc
+stim: build/stim/prbs7_10g.inc build/stim/prbs7_25g.inc
 
-build/stim/prbs7.inc: scripts/prbs7.py
+build/stim/prbs7_%g.inc: scripts/prbs7.py
 	@mkdir -p build/stim
-	$(PYTHON) scripts/prbs7.py --out $@
+	$(PYTHON) scripts/prbs7.py --rate $* --out $@
 
 # Layout: the KLayout scripts in layout/ draw esd_sec1, esd_sec2 and tia_core
 # with the kit's PCells into build/gds/CELL.gds (never committed);

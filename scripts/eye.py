@@ -1,21 +1,25 @@
 #!/usr/bin/env python3
-"""Eye opening of the PRBS7 eye bench (the architecture, Measurements: eye).
+"""Eye opening of the PRBS7 eye benches (the architecture, Measurements: eye).
 
-Over the last 2 periods of the stimulus (bits 127..380 of the 381), at the
-sampling instant that maximises it:
+Over the measured period of the stimulus (bits 127..253 of the 254; the
+first period is the warm-up), at the sampling instant that maximises it:
     eye_mv     = 2 x min(lowest "1", -highest "0") of V(OUTP)-V(OUTN), in mV
     bit_errors = bits on the wrong side of 0 there (a "1" must be positive:
                  light makes OUTP-OUTN positive; the polarity is never flipped)
 The sampling instant is a latency from each bit's start, searched from 0 to
-3 UI in 1 ps steps, the waveform interpolated linearly; eye_phase_ps is the
-best one (the first, if several tie). A closed eye gives a negative eye_mv.
+the record's tail (3 UI at 10 Gb/s, 8 UI at 25 Gb/s) in 1 ps steps, the
+waveform interpolated linearly; eye_phase_ps is the best one (the first, if
+several tie). A closed eye gives a negative eye_mv.
 
-The bit sequence and its timing come from prbs7.py (one source of truth).
+The bit sequence and its timing come from prbs7.py (one source of truth),
+for the rate given by --rate (10 by default, the specification's eye).
 
-Usage: eye.py FILE, FILE written by ngspice `wrdata FILE v(outp)-v(outn)`:
-two columns, time in s and OUTP-OUTN in V. A relative FILE is read from
-$SIGNOFF_DIR when that is set. A missing, empty, garbled, too short or
-non-monotonic input exits non-zero with a message and no figure.
+Usage: eye.py [--rate {10,25}] FILE, FILE written by ngspice `wrdata FILE
+v(outp)-v(outn)`: two columns, time in s and OUTP-OUTN in V. A relative FILE
+is read from $SIGNOFF_DIR when that is set. A missing, empty, garbled or
+non-monotonic input exits non-zero with a message and no figure, and so does
+a waveform that does not end where the rate's record ends (too short, or a
+record of the other rate).
 """
 import os
 import sys
@@ -26,9 +30,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import prbs7  # noqa: E402
 
-FIRST_BIT = 127                 # last 2 of the 3 periods
 STEP = 1e-12                    # latency search step
-MAX_LATENCY = prbs7.TAIL_UI * prbs7.UI
 
 
 class EyeInputError(Exception):
@@ -70,32 +72,46 @@ def load(path):
     return t, v
 
 
-def measure(t, v, bits=None, starts=None, first=FIRST_BIT):
-    """Best eye over bits[first:]: (eye_mv, bit_errors, phase_ps)."""
-    bits = prbs7.prbs7(prbs7.N_BITS) if bits is None else np.asarray(bits)
-    starts = prbs7.bit_starts(len(bits)) if starts is None else np.asarray(starts)
-    need_from, need_to = starts[first], starts[-1] + MAX_LATENCY
-    if t[0] > need_from or t[-1] < need_to - 0.5e-12:
-        raise EyeInputError(f"waveform covers {t[0]:.4g}..{t[-1]:.4g} s, "
-                            f"needs {need_from:.4g}..{need_to:.4g} s")
-    lat = np.arange(round(MAX_LATENCY / STEP) + 1) * STEP
+def measure(t, v, rate=10):
+    """Best eye over the measured period of a rate's record:
+    (eye_mv, bit_errors, phase_ps)."""
+    rec = prbs7.record(rate)
+    bits = prbs7.prbs7(prbs7.N_BITS)
+    starts = prbs7.bit_starts(prbs7.N_BITS, rec.ui)
+    first = prbs7.FIRST_BIT
+    max_latency = rec.tail_ui * rec.ui
+    need_from, need_to = starts[first], prbs7.t_stop(rate)
+
+    # a record of the other rate ends far from this one's end
+    if t[0] > need_from or not need_to - 0.5e-12 <= t[-1] <= need_to + rec.ui:
+        raise EyeInputError(f"waveform covers {t[0]:.4g}..{t[-1]:.4g} s; the "
+                            f"{rate} Gb/s record needs {need_from:.4g}..{need_to:.4g} s")
+    lat = np.arange(round(max_latency / STEP) + 1) * STEP
     s = np.interp(starts[first:, None] + lat[None, :], t, v)
     one = bits[first:] == 1
-    if one.all() or not one.any():
-        raise EyeInputError('window needs both "1" and "0" bits')
     eye = 2 * np.minimum(s[one].min(axis=0), -s[~one].max(axis=0))
     best = int(np.argmax(eye))
     errors = int(np.sum(s[one, best] <= 0) + np.sum(s[~one, best] >= 0))
     return eye[best] * 1e3, errors, round(lat[best] * 1e12, 6)
 
 
+def parse_args(argv):
+    """(rate, file) from [--rate {10,25}] FILE."""
+    rate = 10
+    if len(argv) == 3 and argv[0] == "--rate":
+        prbs7.record(argv[1])
+        rate, argv = int(argv[1]), argv[2:]
+    if len(argv) != 1 or argv[0].startswith("-"):
+        raise ValueError("usage: eye.py [--rate {10,25}] FILE")
+    return rate, argv[0]
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        sys.exit("usage: eye.py FILE")
     try:
-        eye_mv, errors, phase_ps = measure(*load(resolve(argv[0])))
-    except EyeInputError as e:
+        rate, name = parse_args(argv)
+        eye_mv, errors, phase_ps = measure(*load(resolve(name)), rate=rate)
+    except (ValueError, EyeInputError) as e:
         sys.exit(f"eye.py: error: {e}")
     print(f"eye_mv = {eye_mv:.3f}")
     print(f"bit_errors = {errors}")

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Eye diagram of the PRBS7 eye bench (the architecture, Measurements: eye).
+"""Eye diagram of the PRBS7 eye benches (the architecture, Measurements: eye).
 
-Folds V(OUTP)-V(OUTN) over the last 2 periods (bits 127..380) at the best
+Folds V(OUTP)-V(OUTN) over the measured period (bits 127..253) at the best
 sampling phase found by eye.py: each trace spans 2 UI centred on its bit's
 sampling instant. Draws the threshold at 0 and marks the eye opening there.
 
-Usage: eye_plot.py DATFILE PNG (DATFILE as for eye.py).
+Usage: eye_plot.py [--rate {10,25}] DATFILE PNG (as for eye.py).
 """
 import sys
 from pathlib import Path
@@ -24,16 +24,20 @@ import prbs7  # noqa: E402
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        sys.exit("usage: eye_plot.py DATFILE PNG")
+    if len(argv) < 2:
+        sys.exit("usage: eye_plot.py [--rate {10,25}] DATFILE PNG")
+    png = argv[-1]
     try:
-        t, v = eye.load(eye.resolve(argv[0]))
-        eye_mv, errors, phase_ps = eye.measure(t, v)
-    except eye.EyeInputError as e:
+        rate, name = eye.parse_args(argv[:-1])
+        t, v = eye.load(eye.resolve(name))
+        eye_mv, errors, phase_ps = eye.measure(t, v, rate)
+    except (ValueError, eye.EyeInputError) as e:
         sys.exit(f"eye_plot.py: error: {e}")
-    bits = prbs7.prbs7(prbs7.N_BITS)[eye.FIRST_BIT:]
-    instants = prbs7.bit_starts()[eye.FIRST_BIT:] + phase_ps * 1e-12
-    n = round(prbs7.UI / eye.STEP)
+    ui = prbs7.record(rate).ui
+    first = prbs7.FIRST_BIT
+    bits = prbs7.prbs7(prbs7.N_BITS)[first:]
+    instants = prbs7.bit_starts(prbs7.N_BITS, ui)[first:] + phase_ps * 1e-12
+    n = round(ui / eye.STEP)
     x = np.arange(-n, n + 1) * eye.STEP                # 2 UI, 1 ps steps
     traces = np.interp(instants[:, None] + x[None, :], t, v) * 1e3
     at = traces[:, n]
@@ -52,17 +56,17 @@ def main(argv=None):
             bbox=dict(facecolor="white", alpha=0.85, edgecolor="none"))
     ax.set_xlabel("time from the sampling instant (ps); phase = latency after the bit start")
     ax.set_ylabel("V(OUTP) - V(OUTN) (mV)")
-    ax.set_title("PRBS7 eye, 10 Gb/s, bits 127-380")
+    ax.set_title(f"PRBS7 eye, {rate} Gb/s, bits {first}-{prbs7.N_BITS - 1}")
     ax.set_xlim(x[0] * 1e12, x[-1] * 1e12)
     ax.grid(alpha=0.3)
     ax.legend(loc="upper right")
     fig.tight_layout()
-    Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
     # A 64-colour palette keeps the committed plot small (about a quarter
     # of the full-colour file).
     fig.canvas.draw()
     rgb = Image.fromarray(np.asarray(fig.canvas.buffer_rgba())[..., :3])
-    rgb.quantize(colors=64).save(argv[1], optimize=True)
+    rgb.quantize(colors=64).save(png, optimize=True)
     plt.close(fig)
     return 0
 

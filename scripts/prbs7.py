@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
-"""PRBS7 photocurrent stimulus of the eye bench (the architecture, Measurements: eye).
+"""PRBS7 photocurrent stimulus of the eye benches (the architecture, Measurements: eye).
 
 The stimulus is the photodiode current: 25 uA (the mean) from t = 0 to
 T0 = 0.5 ns, so that the bench starts from the operating point at the mean
-photocurrent, then 3 periods (381 bits) of PRBS7 at 10 Gb/s, 0 uA for a "0"
-and 50 uA for a "1".
+photocurrent, then 2 periods (254 bits) of PRBS7, 0 uA for a "0" and 50 uA
+for a "1". The first period warms the receiver up; the eye is measured over
+the second, which holds every 7-bit pattern once.
+
+Two records, one for each rate of the receiver, differ only in the bit time
+and the edge (RECORDS): 10 Gb/s with 25 ps edges (10-90 %), 25 Gb/s with
+10 ps edges.
 
 Sequence: x^7 + x^6 + 1, seed 1111111. The seed is the content of the
 7-stage Fibonacci shift register, written from stage 7 (the one read out
@@ -13,37 +18,55 @@ stage 7 into stage 1. So the first 7 bits are the seed as written and every
 later bit is b[n] = b[n-6] XOR b[n-7]. From seed 1111111 the sequence starts
 1111111 000000 1000001 10000101 ... (period 127).
 
-Timing: bit k (k = 0..380) starts at T0 + k x UI, UI = 100 ps. Each change
-of level is a linear ramp of 31.25 ps (0-100 %), centred on the bit boundary,
-which makes 25 ps from 10 % to 90 %. The preamble ends with the same ramp at
-T0, from 25 uA to the level of bit 0. After the last bit the current holds
-the level of bit 380; the eye measurement samples up to 3 UI after the start
-of bit 380, so the transient must run to at least t_stop = T0 + 383 x UI
-= 38.8 ns.
+Timing: bit k (k = 0..253) starts at T0 + k x UI. Each change of level is a
+linear ramp of edge / 0.8 (0-100 %), centred on the bit boundary. The
+preamble ends with the same ramp at T0, from 25 uA to the level of bit 0.
+After the last bit the current holds the level of bit 253; the eye
+measurement samples up to the record's tail (a latency of tail_ui UI) after
+the start of bit 253, so the transient runs to t_stop = T0 + (253 +
+tail_ui) x UI, which the include file gives the deck as the vector
+prbs7_tstop (.csparam).
 
 The include file defines `.subckt pd_prbs7 VPD ANODE` with one PWL current
 source `I1 VPD ANODE`: ngspice pushes its current out of the source into
 ANODE, the pad, where the photodiode's anode sits.
 
-Usage: prbs7.py --out build/stim/prbs7.inc [options to change the fixed
+Usage: prbs7.py --rate {10,25} --out FILE [options to change the fixed
 parameters, for tests only]. The output is deterministic.
 """
 import argparse
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
 SEED = "1111111"            # register stages 7..1; stage 7 is read out first
-UI = 100e-12                # 10 Gb/s
 T0 = 0.5e-9                 # end of the preamble at the mean current
-EDGE_10_90 = 25e-12         # linear ramp: 0-100 % is EDGE_10_90 / 0.8
 I_ZERO = 0.0                # "0"
 I_ONE = 50e-6               # "1"
 I_PRE = 25e-6               # preamble at the mean
-PERIODS = 3
-N_BITS = 127 * PERIODS      # 381
-TAIL_UI = 3                 # eye.py searches latencies up to 3 UI
+PERIODS = 2                 # one warm-up period, one measured
+N_BITS = 127 * PERIODS      # 254
+FIRST_BIT = 127             # first measured bit
+
+# ui and edge in s; tail_ui is the longest latency the eye search tries, in
+# UI (300 ps at 10 Gb/s, 320 ps at 25 Gb/s: the receiver's delay does not
+# shrink with the bit time)
+Record = namedtuple("Record", "ui edge tail_ui")
+RECORDS = {
+    10: Record(ui=100e-12, edge=25e-12, tail_ui=3),
+    25: Record(ui=40e-12, edge=10e-12, tail_ui=8),
+}
+
+
+def record(rate):
+    """The record of a rate in Gb/s (10 or 25)."""
+    try:
+        return RECORDS[int(rate)]
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"no PRBS7 record for {rate!r} Gb/s; known: "
+                         + ", ".join(map(str, RECORDS)))
 
 
 def prbs7(n, seed=SEED):
@@ -56,18 +79,18 @@ def prbs7(n, seed=SEED):
     return np.array(bits[:n], dtype=int)
 
 
-def bit_starts(n=N_BITS, t0=T0, ui=UI):
+def bit_starts(n, ui, t0=T0):
     """Start of each bit (the centre of its edge), in s."""
     return t0 + ui * np.arange(n)
 
 
-def t_stop(n=N_BITS, t0=T0, ui=UI):
-    """Shortest transient that the eye measurement accepts, in s."""
-    return t0 + (n - 1 + TAIL_UI) * ui
+def t_stop(rate, n=N_BITS, t0=T0):
+    """End of the transient that the eye measurement needs, in s."""
+    rec = record(rate)
+    return t0 + (n - 1 + rec.tail_ui) * rec.ui
 
 
-def pwl_points(bits, t0=T0, ui=UI, edge=EDGE_10_90,
-               i0=I_ZERO, i1=I_ONE, i_pre=I_PRE):
+def pwl_points(bits, ui, edge, end, t0=T0, i0=I_ZERO, i1=I_ONE, i_pre=I_PRE):
     """(time, current) corners of the PWL: flat levels, linear ramps at changes."""
     ramp = edge / 0.8
     if not 0 < ramp < ui or ramp / 2 >= t0:
@@ -80,27 +103,33 @@ def pwl_points(bits, t0=T0, ui=UI, edge=EDGE_10_90,
             tb = t0 + k * ui
             pts += [(tb - ramp / 2, prev), (tb + ramp / 2, cur)]
             prev = cur
-    pts.append((t_stop(len(level), t0, ui), prev))
+    pts.append((end, prev))
     t, i = np.array(pts).T
     return t, i
 
 
-def write_inc(path, bits, t, i, t0, argv):
+def record_points(rate):
+    """The PWL corners of a rate's record with the fixed parameters."""
+    rec = record(rate)
+    return pwl_points(prbs7(N_BITS), rec.ui, rec.edge, t_stop(rate))
+
+
+def write_inc(path, bits, t, i, t0, rate, argv):
     """Write the ngspice include file holding .subckt pd_prbs7."""
     pairs = [f"{tt:.12g} {ii:.12g}" for tt, ii in zip(t, i)]
     lines = [
         "* Generated by scripts/prbs7.py; do not edit. Command: "
         + " ".join(["prbs7.py"] + argv),
-        "* PRBS7 (x^7+x^6+1) photocurrent of the eye bench: preamble at the mean",
-        f"* to {t0:.4g} s, then {len(bits)} bits; "
-        f"run the transient to at least {t[-1]:.12g} s.",
+        f"* PRBS7 (x^7+x^6+1) photocurrent of the {rate} Gb/s eye bench: preamble",
+        f"* at the mean to {t0:.4g} s, then {len(bits)} bits; the transient runs to",
+        "* prbs7_tstop.",
         "* I1 pushes its current out of the source into ANODE (the pad).",
         ".subckt pd_prbs7 VPD ANODE",
         "I1 VPD ANODE PWL(",
     ]
     for k in range(0, len(pairs), 4):
         lines.append("+ " + "  ".join(pairs[k:k + 4]))
-    lines += ["+ )", ".ends pd_prbs7", ""]
+    lines += ["+ )", ".ends pd_prbs7", f".csparam prbs7_tstop={t[-1]:.12g}", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))
 
@@ -108,18 +137,20 @@ def write_inc(path, bits, t, i, t0, argv):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--rate", type=int, required=True, choices=sorted(RECORDS),
+                    help="Gb/s")
     ap.add_argument("--out", required=True, help="include file to write")
     ap.add_argument("--seed", default=SEED)
-    ap.add_argument("--periods", type=int, default=PERIODS)
-    ap.add_argument("--ui", type=float, default=UI, help="s")
-    ap.add_argument("--t0", type=float, default=T0, help="end of preamble, s")
-    ap.add_argument("--edge", type=float, default=EDGE_10_90, help="10-90 %%, s")
+    ap.add_argument("--edge", type=float, help="10-90 %%, s (default: the rate's)")
     ap.add_argument("--i1", type=float, default=I_ONE, help='"1" current, A')
     ap.add_argument("--i0", type=float, default=I_ZERO, help='"0" current, A')
     a = ap.parse_args(argv)
-    bits = prbs7(127 * a.periods, a.seed)
-    t, i = pwl_points(bits, a.t0, a.ui, a.edge, a.i0, a.i1, (a.i0 + a.i1) / 2)
-    write_inc(a.out, bits, t, i, a.t0, argv)
+    rec = record(a.rate)
+    edge = rec.edge if a.edge is None else a.edge
+    bits = prbs7(N_BITS, a.seed)
+    t, i = pwl_points(bits, rec.ui, edge, t_stop(a.rate), T0, a.i0, a.i1,
+                      (a.i0 + a.i1) / 2)
+    write_inc(a.out, bits, t, i, T0, a.rate, argv)
     return 0
 
 

@@ -1,6 +1,7 @@
 * ac: transimpedance and -3 dB bandwidth of the whole receiver (DAC at mid-code)
 * Zt = |V(OUTP)-V(OUTN)| / I_pd into 100 ohm differential: zt_dbohm at 100 MHz,
 * bw_ghz the first -3 dB crossing above it (the architecture, Measurements).
+* RATE low (10 Gb/s); benches/ac25.sp has RATE high.
 * Datasheet figures (no row of their own):
 *   rin_ohm       the TIA's input resistance at 100 MHz as the line sees it at
 *                 N2. The current that reaches N2 from the line is the current
@@ -15,6 +16,8 @@
 *   peaking_db    the largest Zt above 100 MHz less Zt at 100 MHz (0 or more)
 *   gd_spread_ps  largest less smallest group delay of V(OUTP)-V(OUTN),
 *                 -d(phase)/d(omega), over 1-8 GHz
+*   gd_max_ps, gd_max_ghz   the largest group delay over 1-20 GHz and its
+*                 frequency (the line's ringing, design review DR18)
 .include spice/rx_top.spice
 .include benches/common_rx.inc
 .include benches/guess_xrx.inc
@@ -56,5 +59,14 @@ meas ac gdmax max gd from=1e9 to=8e9
 meas ac gdmin min gd from=1e9 to=8e9
 let gds = gdmax - gdmin
 echo "gd_spread_ps = $&gds"
+* largest group delay over 1-20 GHz and where: the points outside the band
+* are pushed far down, and the frequency is the highest point at the maximum
+let f = real(frequency)
+let inband = (f ge 1e9)*(f le 20e9)
+let gdband = gd*inband - 1e6*(1 - inband)
+let gdpk = vecmax(gdband)
+let gdpkf = vecmax(f*(gdband eq gdpk))/1e9
+echo "gd_max_ps = $&gdpk"
+echo "gd_max_ghz = $&gdpkf"
 .endc
 .end

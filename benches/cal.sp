@@ -21,8 +21,9 @@
 *                    rising clock edge after the release (about +345 ns)
 *   DONE + 10-30 ns  residual_mv
 *   +375 ns          the clock's last rising edge (41 periods)
-*   +380 ns          25 uA DC through the photodiode model
-*   +860 to +910 ns  residual_light_mv; the run ends at +910 ns
+*   +380 to +415 ns  RATE high (25 Gb/s): rate_shift_mv from +395 to +415 ns
+*   +420 ns          25 uA DC through the photodiode model
+*   +900 to +950 ns  residual_light_mv; the run ends at +950 ns
 * Figures:
 *   offset_pre_mv      mean of OUTP-OUTN at code 100000, before the search
 *   dac_low_mv, dac_high_mv   the same at codes 000000 and 111111
@@ -40,6 +41,8 @@
 *   residual_light_mv  |mean of OUTP-OUTN| in 25 uA, 480-530 ns after the step
 *   offset_shift_mv    signed mean in light less signed mean after DONE,
 *                      dark (design review DR17)
+*   rate_shift_mv      |mean of OUTP-OUTN with RATE high less the residual's
+*                      mean|, dark, the trimmed code held
 * The light part needs the reference low-pass (about 2.3 MHz) to settle:
 * in the second-stage deck's waveform it settled with a 52 ns constant at tt
 * (about 20% more with wcs passives), within 0.01 mV by 500 ns after the
@@ -47,10 +50,11 @@
 * Mismatch and offset). A second operating point at 25 uA is not used: it
 * failed on every tt sample tried.
 .include spice/rx_top.spice
-* The kit's standard cells. signoff drops this include and supplies the
-* cells itself (a run's run.sp has no such line, and its cells.spice holds
-* sg13g2_buf_1 and sg13g2_buf_2 as the kit's netlist gives them).
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* The kit's standard cells, found through PDK_ROOT (ngspice expands it) for
+* hand runs. signoff drops this include and supplies the cells itself (a
+* run's run.sp has no such line, and its cells.spice holds sg13g2_buf_1 and
+* sg13g2_buf_2 as the kit's netlist gives them).
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * The receiver powers up in the deck itself: supplies, the bench reference
 * and the photodiode's cathode ramp from 0 in 2 us (uic), and the bench
 * sequence starts near T0 = 5 us, once the rail clamp's trigger (tau about
@@ -68,9 +72,9 @@ rref vdd iref 10meg
 * 100 ohm differential load (the next chip's termination)
 rload outp outn 100
 * photodiode: DC photocurrent from VPD into the pad (anode), dark, then
-* 25 uA from T0 + 380 ns (after DONE + 30 ns)
-ipd vpd pad pwl(0 0 {t0+380n} 0 {t0+380.1n} 25u)
-xrx pad outp outn cmp d5 d4 d3 d2 d1 d0 0 iref vdd vddl 0 rx_top
+* 25 uA from T0 + 420 ns (after the RATE window)
+ipd vpd pad pwl(0 0 {t0+420n} 0 {t0+420.1n} 25u)
+xrx pad outp outn cmp d5 d4 d3 d2 d1 d0 rate iref vdd vddl 0 rx_top
 
 * --- clock and reset: sources with finite edges behind a source resistance,
 * into kit buffers at VDDL. 100 MHz, 100 ps edges, 50 ohm (a clock line
@@ -94,6 +98,14 @@ vrst rsts 0 pwl(0 0 {t0+20n} 0 {t0+20.1n} {vddl})
 rrst rsts rsta 300
 xbrst rstn rsta vddl 0 sg13g2_buf_1
 xcrst rstn 0 cparasitic c=34f
+
+* --- RATE: high from T0 + 380 to T0 + 415 ns, after DONE + 30 ns, from a
+* logic driver's 300 ohm into a kit buffer at VDDL (100 ps edges), as the
+* code reaches the level shifters. It returns low before the light, so the
+* light part is measured at 10 Gb/s like every locked row.
+vrate rates 0 pwl(0 0 {t0+380n} 0 {t0+380.1n} {vddl} {t0+415n} {vddl} {t0+415.1n} 0)
+rrate rates ratea 300
+xbrate rate ratea vddl 0 sg13g2_buf_1
 
 * --- CMP: the comparator's output into a kit buffer at VDDL (its load), then
 * the adc bridge; the buffer's output carries the synchroniser's first D pin
@@ -145,7 +157,7 @@ xcdone done 0 cparasitic c=2f
 * 2.39364; 143 s and 189 s).
 .option reltol=1e-4 klu
 .control
-save v(outp) v(outn) v(clk) v(rstn) v(done) v(vddl)
+save v(outp) v(outn) v(clk) v(rstn) v(done) v(vddl) v(rate)
 + v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 * one transient from zero (uic): the power-up, then the bench sequence and
 * the search; points are kept from T0 - 120 ns on. At most 2 ns a step,
@@ -162,7 +174,7 @@ save v(outp) v(outn) v(clk) v(rstn) v(done) v(vddl)
 * steps, and tt sample 1 at 2 ns in an earlier form of this deck (the
 * clock from T0 - 195 ns). A clock period costs about 90 time steps
 * at trtol 1 (60 at 7), from the kit clock buffer's edges.
-tran 10p 5.91u 4.88u 2n uic
+tran 10p 5.95u 4.88u 2n uic
 let vd = v(outp) - v(outn)
 * VDDL as the corner sets it (the logic threshold is half of it)
 meas tran vlogic find v(vddl) at=4.95u
@@ -179,7 +191,7 @@ wrdata cal.dat vd code dne
 * Figures only from a run that reached its end: a transient that stopped
 * early ("timestep too small") gives none, and exits 1.
 let tend = time[length(time) - 1]
-if tend lt 5.909u
+if tend lt 5.949u
   echo "cal: the transient stopped at $&tend s"
   quit 1
 end
@@ -199,11 +211,13 @@ let hiprev = clkhi[0,$&nprev]
 let tnow = time[1,$&nlast]
 let rising = hinow*(1 - hiprev)*(tnow gt trst)*(tnow le tdone)
 let ncyc = floor(mean(rising)*length(rising) + 0.5)
-* the windows after DONE: dark 10-30 ns after it, then the light
+* the windows after DONE: dark 10-30 ns after it, RATE high 15-35 ns
+* after its rise (the switch's kick settled), then the light
 let tr1 = tdone + 10n
 let tr2 = tdone + 30n
 meas tran vres avg vd from=$&tr1 to=$&tr2
-meas tran vlight avg vd from=5.860u to=5.910u
+meas tran vrate avg vd from=5.395u to=5.415u
+meas tran vlight avg vd from=5.900u to=5.950u
 meas tran codef find code at=$&tr2
 let pre = vpre*1e3
 let low = vlow*1e3
@@ -217,13 +231,14 @@ let spare = spare - step
 let res = abs(vres)*1e3
 let resl = abs(vlight)*1e3
 let shift = (vlight - vres)*1e3
+let rshift = abs(vrate - vres)*1e3
 echo "offset_pre_mv = $&pre"
 echo "dac_low_mv = $&low"
 echo "dac_high_mv = $&high"
 echo "dac_step_mv = $&step"
 echo "dac_spare_mv = $&spare"
 * The search's figures only if DONE rose after the release and the dark
-* window ends before the light comes (T0 + 380 ns); else the run gives no
+* window ends before RATE rises (T0 + 380 ns); else the run gives no
 * done_cycles or residual_mv, and the rows fail.
 if trst lt tdone
   echo "done_cycles = $&ncyc"
@@ -232,8 +247,9 @@ if trst lt tdone
     echo "residual_mv = $&res"
     echo "residual_light_mv = $&resl"
     echo "offset_shift_mv = $&shift"
+    echo "rate_shift_mv = $&rshift"
   else
-    echo "cal: DONE too late for the dark window before the light"
+    echo "cal: DONE too late for the dark window before RATE rises"
   end
 else
   echo "cal: DONE did not rise after RST_N's release"

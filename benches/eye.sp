@@ -21,7 +21,7 @@ save v(outp) v(outn) vdd#branch vddl#branch v(vdd) v(vddl)
 let hbt_pass = 0
 .include benches/hbt_vce.inc
 * at most 1 ps a step (25 ps edges): 2 ps moved eye_mv by 1.5 mV at tt
-* (design notes, CI time)
+* (design notes, 25 Gb/s benches, eye records and CI time)
 tran 0.5p $&prbs7_tstop 0 1p
 let vd = v(outp)-v(outn)
 wrdata eye.dat vd

@@ -1032,3 +1032,159 @@ the other cells schematic), unless a line says otherwise.
 - **The make rule went on after that error**: `datasheet_plots.py ... | tee`
   hid the script's exit status, and the eye plot at tt was drawn anyway.
   Fix: `set -o pipefail` in the rule.
+
+## 25 Gb/s benches, eye records and CI time (design review DR19, DR20, DR25)
+
+Both eye decks now run one warm-up period and one measured period of PRBS7
+(254 bits, every 7-bit pattern once in the measured period) from one
+generator, `scripts/prbs7.py --rate 10|25`; `scripts/eye.py --rate 10|25`
+measures bits 127-253 and refuses a waveform that does not end where the
+rate's record ends. Figures below come from `signoff sim
+signoff/cutoffset_tia.toml BENCH --corner C --out build/runs/NAME` (tia_core
+and the sections extracted, the other cells schematic; RATE as stated) or
+from plain `ngspice -b` on a copy of such a run's run.sp with only the
+`tran` line's maximum step changed (the same netlist, extracted). The ctle
+does not exist in this branch, so RATE high switches only the seventh
+lvl_shift. Seconds are one ngspice thread's, from a run folder's run.sp
+to its waveform file, with two of these runs and other users' runs on the
+eight cores.
+
+- **Old and new 10 Gb/s records agree.** The old deck (3 periods, 39 ns,
+  last 2 measured; commit 5ef6a6b's deck and stimulus, measured with that
+  commit's eye.py) against the new one, both at 1 ps, extracted:
+
+  | corner | record | eye_mv | bit_errors | power_mw | vce_max_v | seconds |
+  |---|---|---|---|---|---|---|
+  | tt | old, 3 periods | 149.046 | 0 | 51.732 | 1.31902 | 649 |
+  | tt | new, 1 + 1 periods | 149.046 | 0 | 51.733 | 1.31877 | 459 |
+  | slow_hot | old, 3 periods | 141.224 | 0 | 47.330 | 1.24188 | 730 |
+  | slow_hot | new, 1 + 1 periods | 141.224 | 0 | 47.332 | 1.24188 | 569 |
+
+  The eye is the same to 0.001 mV: the old record's first period had
+  already done all the settling that matters. vce_max_v moves by 0.25 mV at
+  tt, from the shorter run.
+- **Maximum step of the 10 Gb/s eye stays at 1 ps.** New record, tt:
+  147.512 mV at 2 ps against 149.046 at 1 ps (1.53 mV, over the 1 mV
+  allowance), 238 s against 459 s; slow_hot: 142.073 against 141.224
+  (0.85 mV), 274 s against 569 s. The same split as the old record gave.
+- **Maximum step of the 25 Gb/s eye: 1 ps.** eye25 deck (RATE high, 10 ps
+  edges, no ctle in this branch), extracted:
+
+  | corner | step | eye_mv | bit_errors | seconds |
+  |---|---|---|---|---|
+  | tt | 0.5 ps | 67.083 | 0 | 406 |
+  | tt | 1 ps | 66.200 | 0 | 186 |
+  | tt | 2 ps | 65.309 | 0 | 129 |
+  | slow_hot | 0.5 ps | 17.935 | 0 | 431 |
+  | slow_hot | 1 ps | 17.691 | 0 | 213 |
+  | slow_hot | 2 ps | 18.897 | 0 | 160 |
+
+  1 ps is within 1 mV of 0.5 ps at both corners (0.88 and 0.24 mV); 2 ps
+  is 1.21 mV from 1 ps at slow_hot (and 1.77 mV from 0.5 ps at tt), so the
+  deck keeps 1 ps. The 1 ps runs are `signoff sim ... eye25`, the others
+  copies of their run.sp.
+- **The 25 Gb/s ac run lost the operating point when RATE was altered
+  inside the 10 Gb/s deck.** The first form of ac.sp drove RATE
+  from a source, ran the RATE-low sweep, then `alter` to VDDL, `op` and
+  `ac` again. At tt it ran (12 s, the same figures as the separate deck
+  gives now), but at slow_hot the second operating point went through
+  failed dynamic gmin stepping and true gmin stepping for over 14 minutes
+  (`signoff sim ... ac --corner slow_hot`, stopped). A `reset` before the
+  alter did not help (scratch copy of that run.sp, stopped after 10
+  minutes in the same loop), while eye25's operating point with RATE tied
+  to VDDL converged at slow_hot at once. Such a run would also have voided
+  the locked zt and bw figures it had already printed. Fix: RATE-high
+  decks of their own, benches/ac25.sp and benches/noise25.sp, with RATE
+  tied to VDDL as in eye25; ac.sp and noise.sp stay RATE-low (noise.sp
+  had the same alter form, which ran at tt with irn25_ua 1.5232, the
+  separate deck's figure, and was not tried at slow_hot; ac.sp gains
+  gd_max_ps and gd_max_ghz). The rows zt25, hf25 and noise25 read
+  ac25.zt25_dbohm, ac25.zt25_rel_db and noise25.irn25_ua.
+- **The HBT list for vce_max_v is one file** (DR21), benches/hbt_vce.inc,
+  control lines that each eye deck includes twice inside .control: with
+  hbt_pass = 0 before the transient (the save lines) and with hbt_pass = 1
+  after it (the largest VCE). ngspice expands an .include inside .control,
+  and signoff inlines it into run.sp there as well (checked in the eye
+  and eye25 run.sp). The ctle's collector and emitter nodes go into this
+  file when the cell lands; they cannot be added before, since a save of a
+  node that does not exist is an error.
+- **DR19, the cal deck by hand.** The kit's standard-cell netlist is now
+  included as `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`
+  (ngspice-45 expands the variable in .include; signoff still drops the
+  line, as the cal run.sp shows). Hand run: build/dr19/cal_hand.sp holds
+  the tt header of a signoff run (the kit's corner libraries through
+  $PDK_ROOT, seed 1, 27 C, vdd 2.5, vddl 1.2), the ten cells' schematic
+  netlists and a copy of benches/cal.sp in which `$ROOT` is replaced by
+  the project's path (signoff substitutes $ROOT in d_cosim's sim_args; a
+  hand run must do the same, since ngspice does not). The .spiceinit of
+  its HOME loads the kit's OSDI models through $PDK_ROOT and adds the
+  project to sourcepath. Command, from build/dr19 with PDK_ROOT a link to
+  the kit elsewhere:
+  `PDK_ROOT=/work/wt-bench/build/dr19/kit HOME=/work/wt-bench/build/dr19/home ngspice -b cal_hand.sp`.
+  It printed offset_pre_mv 1.04276, dac_low_mv -65.9676, dac_high_mv
+  65.6981, dac_step_mv 2.08993, dac_spare_mv 63.6081, done_cycles 33,
+  cal_code 31, residual_mv 1.03545, residual_light_mv 1.19015,
+  offset_shift_mv -0.154691, rate_shift_mv 0.034843 (schematic, no
+  mismatch), exit 0 in 104 s. With PDK_ROOT unset the same command
+  stops with "Cannot read environmental variable PDK_ROOT".
+- **rate_shift in the cal runs.** After DONE + 30 ns the deck raises RATE
+  through a kit buffer at VDDL (a 300 ohm source, 100 ps edges) at
+  T0 + 380 ns, reads OUTP-OUTN from T0 + 395 to T0 + 415 ns, returns RATE
+  low at T0 + 415 ns and starts the 25 uA light at T0 + 420 ns (was
+  + 380), so the light part is still measured at 10 Gb/s; the run ends at
+  T0 + 950 ns (was + 910). rate_shift_mv is |mean with RATE high - the
+  residual's mean|, so it also holds whatever OUTP-OUTN drifts between the
+  two windows; with no ctle it is that drift alone. tt, six samples
+  (`signoff sim ... cal --corner tt --samples 6 -j 1`, extracted): 0.0043
+  to 0.0858 mV; residual_mv 0.254 to 2.309, residual_light_mv 0.498 to
+  2.500, offset_shift_mv -0.243 to -0.052, done_cycles 33. These samples'
+  residuals differ from the c047e5c table above (0.060 to 2.189 at tt);
+  the netlist has gained devices since (the seventh lvl_shift, the RATE
+  buffer), and the figures were not traced further. signoff ran two
+  samples at once with -j 1.
+- **25 Gb/s figures at five corners, before the ctle** (`signoff sim ...
+  BENCH --corner C`, extracted; RATE high switches only the seventh
+  lvl_shift, so zt25, bw25 and the group delay equal the RATE-low ones):
+
+  | corner | zt25_dbohm | zt25_rel_db | peaking25_db | gd25_max_ps at GHz | irn25_ua | eye25 eye_mv | bit_errors | vce_max_v | power_mw |
+  |---|---|---|---|---|---|---|---|---|---|
+  | tt | 70.63 | -6.94 | 0.96 | 388 at 14.3 | 1.523 | 66.20 | 0 | 1.268 | 51.75 |
+  | slow_cold | 71.48 | -9.91 | 0.12 | 404 at 14.3 | 1.634 | 50.36 | 0 | 1.356 | 46.42 |
+  | slow_hot | 69.83 | -12.06 | 0.52 | 398 at 14.3 | 1.941 | 17.69 | 0 | 1.236 | 47.35 |
+  | fast_cold | 70.76 | -4.56 | 3.63 | 371 at 14.7 | 1.286 | 48.80 | 0 | 1.358 | 56.52 |
+  | fast_hot | 68.99 | -5.04 | 2.50 | 388 at 14.7 | 1.517 | 48.78 | 0 | 1.296 | 58.29 |
+
+  zt25, noise25, function25, power25 (tt) and vce25 are met; hf25 and
+  eye25 are not, and stand in signoff/pending until the ctle lands. The
+  RATE-low ac at slow_hot gave zt_dbohm 69.83, bw_ghz 9.19, gd_max_ps 398
+  at 14.3 GHz, and noise irn_ua 0.809, as in the c047e5c run.
+- **What the cal bench's RATE window costs.** The old and new cal decks by
+  hand, side by side (the DR19 set-up above, tt, schematic, no mismatch,
+  PDK_ROOT=/opt/pdk): 98 s and 100 s. The same residual_mv (1.03545);
+  residual_light_mv 1.19115 and 1.19015, the light now starting 40 ns
+  later.
+- **Ledger after these changes (DR20).** An estimate, not a clean-clone
+  run: the c047e5c ledger above, with each new or changed bench scaled by
+  the runs of this section (the eye by the new record's time over the
+  old one's, 0.707 at tt and 0.779 at slow_hot, 0.74 taken; eye25, ac25
+  and noise25 as the sums of their five runs here, made with other runs
+  on the machine much as in CI; cal by 100/98).
+
+  | part | runs | c047e5c | now (estimate) |
+  |---|---|---|---|
+  | eye (1 + 1 periods, 1 ps) | 5 | 3838 | 2840 |
+  | eye25 (1 + 1 periods at 25 Gb/s, 1 ps; 178-256 s a run) | 5 | | 1130 |
+  | cal (RATE window, light 40 ns later) | 30 | 5146 | 5250 |
+  | ac (gd_max_ps added) | 5 | 133 | 133 |
+  | ac25 (6-57 s a run) | 5 | | 120 |
+  | noise | 5 | 131 | 131 |
+  | noise25 (8-68 s a run) | 5 | | 125 |
+  | startup, hbm, model, flow, loop, logic (unchanged) | 21 | 1585 | 1585 |
+  | receiver rows in all | | 10833 | 11314 |
+
+  The one-period eye pays back about 1000 core-seconds; eye25, ac25,
+  noise25 and the cal bench's RATE window add about 1480, so the ledger
+  grows by about 480 to about 11,300, under the 12,000 of DR20, with about
+  700 to spare for the ctle and the cells still to be drawn. Keeping
+  eye25 at 2 ps would have saved about 330 more, but it failed the 1 mV
+  test at slow_hot. Figures to be replaced by the next clean-clone run's.

@@ -1032,3 +1032,120 @@ the other cells schematic), unless a line says otherwise.
 - **The make rule went on after that error**: `datasheet_plots.py ... | tee`
   hid the script's exit status, and the eye plot at tt was drawn anyway.
   Fix: `set -o pipefail` in the rule.
+
+## ctle (25 Gb/s equalizer, the ctle bench)
+
+The ctle's output common mode is held at its input's by a loop: R_L from a
+node TOP that an hv PMOS (MPS) drives, the output common mode sensed by
+two 50 kohm resistors across OUTP and OUTN, the input's by two more across
+INP and INN, and an npn13G2 error pair with a PMOS mirror on MPS's gate.
+The post-amp therefore sits where it sat on REF and SIG, less the
+difference in base current (the ctle draws about half the post-amp's).
+The pair's VCE is about 0.85 V, so the cell has no cascode and VBCAS2 is
+not used. Figures below come from `signoff sim signoff/cutoffset_tia.toml
+ctle --corner C` on commit 66deaeb (esd_sec1, esd_sec2 and tia_core
+extracted, the ctle and the other cells from their schematics) unless a
+scratch run is named. Scratch "ctle alone" runs drive the ctle from ideal
+sources at REF's level into the post-amp and bias_tree.
+
+- **The flat mode rose 1.9 dB from 1 GHz to 5 GHz in the first cut.**
+  Cause: the split tails sit at the 0.27 V emitter node, near the knee. An
+  hv NMOS of L = 1 um at 3 mA there is 535 ohm in parallel with 0.8 pF at
+  100 MHz and about 120 ohm with 0.2 pF at 10 GHz (scratch admittance of
+  one 600/1 device at tt), so the tails bypassed R_S from about 1 GHz and
+  C_F across R_S only added to it. Fix: tails of L = 0.5 um, mirrored by
+  W from a diode of the same L (MDT), whose 100 uA comes from VBN through
+  a PMOS mirror; C_F dropped, because the tails' and the open switch's
+  capacitance already cancel the output pole. Scratch ctle alone at tt:
+  flat within 0.06 dB to 5 GHz with C_S and the switch at their minimum.
+- **The local tail bias first sank into a sink.** MBT (VBN) and MDT (the
+  diode) were both NMOS on VBT, so VBT sat at 0 V and the pair was off
+  (scratch ctle alone, tt). Fix: MPB and MPT turn MBT's current round.
+- **A false operating point at slow_hot.** The error pair's PMOS loads were
+  4/1 and MPS 200/0.5. At slow_hot the diode could not carry the error
+  tail, PD fell to 0.36 V, QE2 saturated, and the loop settled with the
+  outputs at 1.60 V against 1.09 V at the input and the post-amp's tail
+  node at 0.75 V (scratch receiver, slow_hot). An hv PMOS of L = 0.5 um
+  gives 4.0-7.3 uA/um at VSG = 1 V over the corners. Fix: MPD and MPO
+  10/1 (VSG about 1.15 V at 50 uA), MPS 1000/0.5; the loop then holds the
+  output common mode within 0.5 mV of the input's at all five corners
+  (scratch ctle alone).
+- **RATE stayed low in the bench's second half.** `alter` took `$&` of a
+  vector made after the first op, which is gone once the ac plot is the
+  current one, so it set 0 V without a message. Fix: the level is kept in
+  a variable (`set`) right after the first op.
+- **The operating point at slow_hot took about 2 minutes with the ctle,
+  26 s with a guess of CTP and CTN** (scratch receiver op). Fix: a
+  `.nodeset` of CTP and CTN at 1.1 V beside the ctle's instance in
+  rx_top, so that every deck has it; benches/guess_xrx.inc may take it
+  over.
+- **No operating point at fast_cold with the ctle (open).** The ctle bench
+  at fast_cold and a scratch op of the receiver fail gmin and source
+  stepping and run the transient op for minutes; the same deck without the
+  ctle converges in 5.5 s without stepping, and the ctle alone converges at
+  fast_cold. Tried on scratch copies, each still failing: every ctle net
+  guessed at its value from the ctle alone; `.option itl1=1000`; the
+  loop opened (MPS's gate held by a source); the switch's bias resistors
+  to VSS; the tails on VBN directly (600/1); the four sense resistors
+  removed. The ac, noise and eye benches at fast_cold are therefore
+  expected to lose their operating point with this ctle, and the cause is
+  not found.
+
+### Response and the hf25 attempts
+
+The receiver without the ctle's boost is 7.1 dB (tt), 9.7 dB
+(slow_cold), 11.5 dB (slow_hot) and 5.3 dB (fast_hot) down at 12.5 GHz
+(zt10_rel_db less ctle_lo_12g5_db), so the boost must reach about 8.5 dB
+at slow_hot. The stage's ceiling there is set by its gain-bandwidth into
+the post-amp's input (146 fF a side, scratch admittance of the post-amp at
+tt, about 190 fF a side in all) and by the switch: a wider switch lowers
+its on-resistance against C_S but its off-state capacitance lifts the flat
+mode.
+
+| attempt | hf25 figure | flat mode | run |
+|---|---|---|---|
+| R_S 102 ohm, R_L 89 ohm, C_F 150 fF, C_S 0.47 pF, switch 100/0.45, L = 1 um tails | -2.39 dB at tt | +1.9 dB at 5 GHz (tt) | scratch receiver, tt |
+| switch 300-800/0.45, C_S 1.9-3.7 pF, R_S 121-160 ohm, R_L 70-76 ohm | boost 6.2-8.1 dB at 12.5 GHz, slow_hot | 1.2-3.0 dB (slow_hot) | scratch ctle alone, slow_hot |
+| tails 420/0.5 (7.5 mA, 19.6 mW at 2.625 V) | boost +0.4 dB on the above | 1.3-2.2 dB | scratch ctle alone, four corners |
+| chosen: R_S 70 ohm, R_L 57 ohm, C_S 0.92 pF, switch 200/0.45, tails 350/0.5 | -7.80 dB slow_hot, -4.78 slow_cold, -1.72 tt, -0.16 fast_hot | 0.44-0.74 dB | ctle bench, five corners |
+
+hf25 is missed at slow_hot and slow_cold with today's line: a larger
+boost from this stage costs the flat mode more than the 0.5 dB budget,
+and more current is bounded by the 20 mW budget. The knobs are C_S (CSP,
+CSN, the boost's zero), R_S (the boost's height and the DC gain) and the
+switch's width.
+
+The ctle bench (RATE low: ctle_gain_db, ctle_flat_db and the curve
+relative to 100 MHz; RATE high: ctle_gain25_db and the curve, whose
+12.5 GHz point is ctle_boost_db; zt25_rel_db is the receiver's Zt at
+12.5 GHz less its 100 MHz value with RATE high):
+
+| figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| ctle_gain_db | 1.66 | 1.67 | 1.15 | 1.40 |
+| ctle_flat_db | 0.44 | 0.51 | 0.74 | 0.48 |
+| RATE low at 1, 5, 10, 12.5, 20 GHz (dB) | 0.08, 0.44, -0.11, -0.61, -2.20 | 0.08, 0.33, -0.54, -1.18, -3.05 | 0.07, 0.20, -0.77, -1.44, -3.36 | 0.07, 0.47, 0.16, -0.20, -1.48 |
+| ctle_gain25_db | 1.66 | 1.67 | 1.15 | 1.40 |
+| RATE high at 1, 5, 10, 12.5, 20 GHz (dB) | 0.82, 5.24, 5.83, 5.43, 3.64 | 1.06, 5.73, 5.76, 5.14, 2.93 | 1.01, 5.04, 4.63, 3.91, 1.57 | 0.60, 4.45, 5.36, 5.15, 3.78 |
+| zt10_dbohm, zt25_dbohm | 72.42, 72.42 | 73.33, 73.33 | 71.24, 71.24 | 70.45, 70.45 |
+| zt25_rel_db | -1.72 | -4.78 | -7.80 | -0.16 |
+| ctle_ocm_v, ctle_icm_v | 1.1141, 1.1139 | 1.1502, 1.1501 | 1.0807, 1.0805 | 1.0508, 1.0504 |
+| pa_tail_v | 0.284 | 0.286 | 0.289 | 0.283 |
+| ctle_power_mw | 15.9 | 14.7 | 14.7 | 17.0 |
+
+fast_cold gives no figure (no operating point, above). The post-amp's
+tail node is 10-30 mV higher than on the first cut (0.255-0.274 V), since
+the ctle's base current through R_LPF and R_M is about half the
+post-amp's. For the same reason the post-amp pair's VCB at slow_cold moves
+from -0.27 V (collectors 0.863 V, REF 1.130 V on the first cut, scratch op)
+to about -0.29 V; both are below the plan's -0.2 V.
+
+### Planted fault ctle_switch_gate_on_pkb
+
+MSW's gate on PKB: RBA and RBB hold the switch's source and drain at PKB,
+so the switch never turns on. The ctle bench on a patched copy of commit
+66deaeb (cells/ctle.sch patched, `make netlists`) gives zt25_rel_db
+-7.53 dB at tt and -5.34 dB at fast_hot (against -1.72 and -0.16 dB
+unpatched), ctle_boost_db -0.47 and -0.07 dB, under the -3 dB of row
+hf25. The row is not in this branch's configuration yet, so the fault's
+entry there is commented out.

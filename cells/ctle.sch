@@ -37,7 +37,7 @@ C {lab_pin.sym} 720 70 0 0 {name=l9 lab=EP}
 C {lab_pin.sym} 680 100 0 0 {name=l10 lab=VBT}
 C {lab_pin.sym} 720 130 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 720 100 0 0 {name=l12 lab=VSS}
-T {split tails, 3.1 mA each at the 0.27 V emitter node. L = 0.5 um: an L = 1 um tail of the same current is 0.8 pF through 120 ohm at that node and lifted the flat mode by 1 dB from 1 GHz} 660 150 0 0 0.2 0.2 {}
+T {split tails, 3.1 mA each at the 0.27 V emitter node. L = 0.5 um: an L = 1 um tail of the same current is 0.8 pF there at 100 MHz and about 120 ohm at 10 GHz, and lifted the flat mode by about 1 dB between 1 and 5 GHz} 660 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=MTN l=0.5u w=350u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l13 lab=EN}
 C {lab_pin.sym} 980 100 0 0 {name=l14 lab=VBT}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 2220 70 0 0 {name=l23 lab=SA}
 C {lab_pin.sym} 2180 100 0 0 {name=l24 lab=PK}
 C {lab_pin.sym} 2220 130 0 0 {name=l25 lab=SB}
 C {lab_pin.sym} 2220 100 0 0 {name=l26 lab=VSS}
-T {switch: 10 ohm on at VGS = VDD, small against C_S at 12.5 GHz; wider adds off-state capacitance that lifts the flat mode} 2160 150 0 0 0.2 0.2 {}
+T {switch 200/0.45: wider ones raised the boost at 12.5 GHz but added off-state capacitance that lifts the flat mode} 2160 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2500 100 0 0 {name=RBA w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 70 0 0 {name=l27 lab=SA}
 C {lab_pin.sym} 2500 130 0 0 {name=l28 lab=PKB}
@@ -97,7 +97,7 @@ T {0.6 pF: filters the bias noise off VBT (common mode to both tails)} 1260 550 
 C {sg13g2_pr/rppd.sym} 1600 500 0 0 {name=RLP w=4e-6 l=0.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 470 0 0 {name=l49 lab=TOP}
 C {lab_pin.sym} 1600 530 0 0 {name=l50 lab=OUTP}
-T {R_L 57 ohm: output pole with the postamp input (146 fF) and the pair near 13 GHz} 1560 550 0 0 0.2 0.2 {}
+T {R_L 57 ohm: output pole near 15 GHz with the postamp input (146 fF), the pair and the wire} 1560 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1900 500 0 0 {name=RLN w=4e-6 l=0.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 470 0 0 {name=l51 lab=TOP}
 C {lab_pin.sym} 1900 530 0 0 {name=l52 lab=OUTN}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 2220 470 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 2180 500 0 0 {name=l54 lab=PG}
 C {lab_pin.sym} 2220 530 0 0 {name=l55 lab=TOP}
 C {lab_pin.sym} 2220 500 0 0 {name=l56 lab=VDD}
-T {supplies both tails (6.2 mA) at VSG about 1.1 V; VSD 0.9 V at slow_cold} 2160 550 0 0 0.2 0.2 {}
+T {supplies both tails (6.2 mA) at VSG about 1.1 V; VSD 1.0 V at slow_cold} 2160 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 900 0 0 {name=RIP w=0.5e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 870 0 0 {name=l57 lab=INP}
 C {lab_pin.sym} 100 930 0 0 {name=l58 lab=ICM}
@@ -149,10 +149,10 @@ C {lab_pin.sym} 2520 870 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 2480 900 0 0 {name=l82 lab=PD}
 C {lab_pin.sym} 2520 930 0 0 {name=l83 lab=PG}
 C {lab_pin.sym} 2520 900 0 0 {name=l84 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 2800 900 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 900 0 0 {name=CC model=cap_cmim w=35e-6 l=35e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 870 0 0 {name=l85 lab=PG}
 C {lab_pin.sym} 2800 930 0 0 {name=l86 lab=TOP}
-T {0.6 pF Miller capacitor across MPS: PG is the loop's dominant pole} 2760 950 0 0 0.2 0.2 {}
+T {1.8 pF Miller capacitor across MPS: PG is the loop's dominant pole. At 0.6 pF a 20 mV step of the input common mode rang for 8 ns (peaks -43, +17, -6 mV)} 2760 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 100 1300 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 100 1270 0 0 {name=l87 lab=EP}
 C {lab_pin.sym} 100 1330 0 0 {name=l88 lab=VSS}

@@ -1043,9 +1043,10 @@ The post-amp therefore sits where it sat on REF and SIG, less the
 difference in base current (the ctle draws about half the post-amp's).
 The pair's VCE is about 0.85 V, so the cell has no cascode and VBCAS2 is
 not used. Figures below come from `signoff sim signoff/cutoffset_tia.toml
-ctle --corner C` on commit 66deaeb (esd_sec1, esd_sec2 and tia_core
-extracted, the ctle and the other cells from their schematics) unless a
-scratch run is named. Scratch "ctle alone" runs drive the ctle from ideal
+BENCH --corner C` on commit 66deaeb, or a2ac433 for fast_hot and the ac,
+noise and eye runs (the same circuit, with the guess of CTP and CTN moved
+into rx_top), with esd_sec1, esd_sec2 and tia_core extracted and the ctle
+and the other cells from their schematics, unless a scratch run is named. Scratch "ctle alone" runs drive the ctle from ideal
 sources at REF's level into the post-amp and bias_tree.
 
 - **The flat mode rose 1.9 dB from 1 GHz to 5 GHz in the first cut.**
@@ -1090,6 +1091,17 @@ sources at REF's level into the post-amp and bias_tree.
   removed. The ac, noise and eye benches at fast_cold are therefore
   expected to lose their operating point with this ctle, and the cause is
   not found.
+
+- **The common-mode loop rang.** With CC at 0.6 pF a 20 mV step of the
+  input common mode (100 ps edges, ctle alone with the post-amp) gave an
+  output common-mode error of -43, +17, -6, +3 mV at 10.1, 12.3, 14 and
+  16 ns, about 30 degrees of phase margin by its decay (scratch transient,
+  tt; +19 mV at fast_cold). Fix: CC 1.8 pF (35 um square): -38 mV at the
+  edge, then at most +3.7 mV (tt), +5.0 mV (fast_cold) and +1.7 mV
+  (slow_hot), within 0.5 mV of the final value 7 ns after the edge; 3.8 pF
+  gave no overshoot and settled in about 10 ns. CC sits between two
+  common-mode nodes (PG and TOP), so the ctle bench's figures, taken with
+  0.6 pF, hold.
 
 ### Response and the hf25 attempts
 
@@ -1149,3 +1161,17 @@ so the switch never turns on. The ctle bench on a patched copy of commit
 unpatched), ctle_boost_db -0.47 and -0.07 dB, under the -3 dB of row
 hf25. The row is not in this branch's configuration yet, so the fault's
 entry there is commented out.
+
+### The 10 Gb/s rows with the ctle (RATE low)
+
+| row | tt | slow_hot | without the ctle (tt, slow_hot) |
+|---|---|---|---|
+| zt (dBohm) | 72.42 | 71.24 | 70.63, 69.83 |
+| bw (GHz) | 9.35 | 8.92 | 9.56, 9.19 |
+| peaking_db | 1.38 | 0.12 | 0.96, 0.52 |
+| noise irn_ua | 0.686 | 0.824 | 0.672, 0.809 |
+
+The figures without the ctle are the same benches on commit 5ef6a6b. The
+ctle's HBTs are at VCE 0.77-0.83 V (pair), 1.12-1.33 V (QE1) and
+0.97-1.16 V (QE2) at the operating point from tt to fast_hot (scratch
+ctle alone); the eye deck's vce_max_v does not list them yet.

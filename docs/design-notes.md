@@ -1099,9 +1099,14 @@ sources at REF's level into the post-amp and bias_tree.
   tt; +19 mV at fast_cold). Fix: CC 1.8 pF (35 um square): -38 mV at the
   edge, then at most +3.7 mV (tt), +5.0 mV (fast_cold) and +1.7 mV
   (slow_hot), within 0.5 mV of the final value 7 ns after the edge; 3.8 pF
-  gave no overshoot and settled in about 10 ns. CC sits between two
-  common-mode nodes (PG and TOP), so the ctle bench's figures, taken with
-  0.6 pF, hold.
+  gave no overshoot and settled in about 10 ns. The ctle's own gain
+  figures are the same with 1.8 pF (ctle bench, tt, commit 1d8bad1), but
+  the receiver's Zt at 100 MHz fell by 0.21 dB (zt10_dbohm 72.21,
+  zt25_rel_db -1.51 against 72.42 and -1.72). The path is not checked:
+  the signal drives SIG alone, so half of it is common mode, which the
+  loop follows on TOP. At slow_hot the same run gives zt10_dbohm 71.05
+  and zt25_rel_db -7.63 (against 71.24 and -7.80). The other figures
+  below were taken with 0.6 pF.
 
 ### Response and the hf25 attempts
 
@@ -1170,8 +1175,14 @@ entry there is commented out.
 | bw (GHz) | 9.35 | 8.92 | 9.56, 9.19 |
 | peaking_db | 1.38 | 0.12 | 0.96, 0.52 |
 | noise irn_ua | 0.686 | 0.824 | 0.672, 0.809 |
+| eye_mv, bit_errors | 180.4, 0 | @EYESH@ | 149.05, 0 at tt (the README's results; 122.19 at fast_hot, the worst) |
+| power_mw (eye run) | 67.85 | @PWSH@ | 51.73 at tt |
+| vce_max_v (ctle not listed) | 1.329 | @VCESH@ | 1.319 at tt |
 
-The figures without the ctle are the same benches on commit 5ef6a6b. The
+The figures without the ctle are the same benches on commit 5ef6a6b (zt,
+bw, peaking) and the README's results (noise, eye, power, vce). The
 ctle's HBTs are at VCE 0.77-0.83 V (pair), 1.12-1.33 V (QE1) and
 0.97-1.16 V (QE2) at the operating point from tt to fast_hot (scratch
-ctle alone); the eye deck's vce_max_v does not list them yet.
+ctle alone); the eye deck's vce_max_v does not list them yet. The ac,
+noise and eye runs at tt reached the solver's operating point after gmin
+stepping (the ac deck without the ctle does so at slow_hot too).

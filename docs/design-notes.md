@@ -1175,9 +1175,9 @@ entry there is commented out.
 | bw (GHz) | 9.35 | 8.92 | 9.56, 9.19 |
 | peaking_db | 1.38 | 0.12 | 0.96, 0.52 |
 | noise irn_ua | 0.686 | 0.824 | 0.672, 0.809 |
-| eye_mv, bit_errors | 180.4, 0 | @EYESH@ | 149.05, 0 at tt (the README's results; 122.19 at fast_hot, the worst) |
-| power_mw (eye run) | 67.85 | @PWSH@ | 51.73 at tt |
-| vce_max_v (ctle not listed) | 1.329 | @VCESH@ | 1.319 at tt |
+| eye_mv, bit_errors | 180.4, 0 | 166.19, 0 | 149.05, 0 at tt (the README's results; 122.19 at fast_hot, the worst) |
+| power_mw (eye run) | 67.85 | 62.69 | 51.73 at tt |
+| vce_max_v (ctle not listed) | 1.329 | 1.241 | 1.319 at tt |
 
 The figures without the ctle are the same benches on commit 5ef6a6b (zt,
 bw, peaking) and the README's results (noise, eye, power, vce). The

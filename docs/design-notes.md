@@ -1088,9 +1088,11 @@ sources at REF's level into the post-amp and bias_tree.
   guessed at its value from the ctle alone; `.option itl1=1000`; the
   loop opened (MPS's gate held by a source); the switch's bias resistors
   to VSS; the tails on VBN directly (600/1); the four sense resistors
-  removed. The ac, noise and eye benches at fast_cold are therefore
-  expected to lose their operating point with this ctle, and the cause is
-  not found.
+  removed. The ac bench at fast_cold (`signoff sim ... ac --corner
+  fast_cold`, commit 1d8bad1) was still in true gmin stepping after 9
+  minutes and was stopped. The ac, noise and eye benches at fast_cold are
+  therefore expected to lose their operating point with this ctle, and
+  the cause is not found.
 
 - **The common-mode loop rang.** With CC at 0.6 pF a 20 mV step of the
   input common mode (100 ps edges, ctle alone with the post-amp) gave an

@@ -7,6 +7,7 @@ if hbt_pass eq 0
   save v(xrx.xtia.c1) v(xrx.xtia.x) v(xrx.xtia.c2) v(xrx.tia_out)
   save v(xrx.xpa.cp) v(xrx.xpa.cn) v(xrx.xpa.t) v(outp) v(outn) v(vdd)
   save v(xrx.xbias.nq2) v(xrx.xbias.nq1)
+  save v(xrx.ctp) v(xrx.ctn) v(xrx.xctle.ep) v(xrx.xctle.en) v(xrx.xctle.pg) v(xrx.xctle.pd) v(xrx.xctle.ee)
   save v(xrx.xcmp.o1p) v(xrx.xcmp.o1n) v(xrx.xcmp.e1) v(xrx.xcmp.o2p) v(xrx.xcmp.o2n)
   save v(xrx.xcmp.e2) v(xrx.xcmp.o3p) v(xrx.xcmp.o3n) v(xrx.xcmp.e3) v(xrx.xcmp.ep) v(xrx.xcmp.en)
 else
@@ -26,6 +27,15 @@ else
   let vce = vecmax(v(outn) - v(xrx.xpa.cp))
   let hbt_vce_max = hbt_vce_max + (vce - hbt_vce_max)*(vce gt hbt_vce_max)
   let vce = vecmax(v(outp) - v(xrx.xpa.cn))
+  let hbt_vce_max = hbt_vce_max + (vce - hbt_vce_max)*(vce gt hbt_vce_max)
+  * ctle: the pair (QP on CTN, QN on CTP) and the common-mode loop's pair
+  let vce = vecmax(v(xrx.ctn) - v(xrx.xctle.ep))
+  let hbt_vce_max = hbt_vce_max + (vce - hbt_vce_max)*(vce gt hbt_vce_max)
+  let vce = vecmax(v(xrx.ctp) - v(xrx.xctle.en))
+  let hbt_vce_max = hbt_vce_max + (vce - hbt_vce_max)*(vce gt hbt_vce_max)
+  let vce = vecmax(v(xrx.xctle.pg) - v(xrx.xctle.ee))
+  let hbt_vce_max = hbt_vce_max + (vce - hbt_vce_max)*(vce gt hbt_vce_max)
+  let vce = vecmax(v(xrx.xctle.pd) - v(xrx.xctle.ee))
   let hbt_vce_max = hbt_vce_max + (vce - hbt_vce_max)*(vce gt hbt_vce_max)
   * bias_tree: the VBCAS stack
   let vce = vecmax(v(xrx.xbias.nq2) - v(xrx.xbias.nq1))

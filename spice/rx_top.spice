@@ -40,9 +40,6 @@ xlpf TIA_OUT REF SIG VSS ref_lpf
 * ctle, which is non-inverting from INP to OUTP like the post-amp, so light
 * makes OUTP-OUTN positive (design review DR3). PK closes the ctle's boost.
 xctle REF SIG CTP CTN PK PKB VDD VSS VBN VBCAS2 ctle
-* starting guess of the ctle's outputs, near REF's level: without it the
-* solver took minutes to find the operating point at slow_hot
-.nodeset v(CTP)=1.1 v(CTN)=1.1
 xpa CTP CTN OUTP OUTN VDD VSS VBN VBCAS2 postamp
 
 * Offset DAC behind six level shifters: Dk high sinks bit k from OUTN.

@@ -1076,10 +1076,15 @@ sources at REF's level into the post-amp and bias_tree.
   current one, so it set 0 V without a message. Fix: the level is kept in
   a variable (`set`) right after the first op.
 - **The operating point at slow_hot took about 2 minutes with the ctle,
-  26 s with a guess of CTP and CTN** (scratch receiver op). Fix: a
-  `.nodeset` of CTP and CTN at 1.1 V beside the ctle's instance in
-  rx_top, so that every deck has it; benches/guess_xrx.inc may take it
-  over.
+  26 s with a guess of CTP and CTN** (scratch receiver op). A `.nodeset`
+  of CTP and CTN at 1.1 V beside the ctle's instance in rx_top (commit
+  a2ac433) reached every deck, but the cal deck, which starts from zero
+  (uic), then stopped at 12.5 fs with "timestep too small" at the
+  post-amp's pair on all six samples at tt (`signoff sim ... cal
+  --corner tt --samples 6`): ngspice starts a uic transient from the
+  guess. Without the line the same sample ran on. Fix: the guess is the
+  ctle bench's own (`v(xrx.ctp)`, `v(xrx.ctn)`); the solver's decks
+  (ac, noise, eye) want it in benches/guess_xrx.inc.
 - **No operating point at fast_cold with the ctle (open).** The ctle bench
   at fast_cold and a scratch op of the receiver fail gmin and source
   stepping and run the transient op for minutes; the same deck without the

@@ -1082,9 +1082,10 @@ sources at REF's level into the post-amp and bias_tree.
   (uic), then stopped at 12.5 fs with "timestep too small" at the
   post-amp's pair on all six samples at tt (`signoff sim ... cal
   --corner tt --samples 6`): ngspice starts a uic transient from the
-  guess. Without the line the same sample ran on. Fix: the guess is the
-  ctle bench's own (`v(xrx.ctp)`, `v(xrx.ctn)`); the solver's decks
-  (ac, noise, eye) want it in benches/guess_xrx.inc.
+  guess. Without the line the same sample ran on past the start (its
+  first 90 s checked). Fix: the guess is the ctle bench's own
+  (`v(xrx.ctp)`, `v(xrx.ctn)`); the solver's decks (ac, noise, eye) want
+  it in benches/guess_xrx.inc.
 - **No operating point at fast_cold with the ctle (open).** The ctle bench
   at fast_cold and a scratch op of the receiver fail gmin and source
   stepping and run the transient op for minutes; the same deck without the

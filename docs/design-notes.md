@@ -1194,3 +1194,12 @@ ctle's HBTs are at VCE 0.77-0.83 V (pair), 1.12-1.33 V (QE1) and
 ctle alone); the eye deck's vce_max_v does not list them yet. The ac,
 noise and eye runs at tt reached the solver's operating point after gmin
 stepping (the ac deck without the ctle does so at slow_hot too).
+
+### Calibration with the ctle (DR24)
+
+The cal bench at tt on six samples (`signoff sim signoff/cutoffset_tia.toml
+cal --corner tt --samples 6 -j 2`, commit 67f06f8, ctle and the other
+cells from their schematics, drawn cells extracted): residual_mv
+0.61-2.55 (row offset, at most 5), done at 33 cycles, offset_pre_mv -15.5
+to -1.3, dac_spare_mv 46.6-61.7, residual in light 0.69-2.43 mV. The
+other corners, fast_hot above all (DR24), are not run yet.

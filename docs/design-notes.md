@@ -1340,10 +1340,16 @@ sources at REF's level into the post-amp and bias_tree.
   current one, so it set 0 V without a message. Fix: the level is kept in
   a variable (`set`) right after the first op.
 - **The operating point at slow_hot took about 2 minutes with the ctle,
-  26 s with a guess of CTP and CTN** (scratch receiver op). Fix: a
-  `.nodeset` of CTP and CTN at 1.1 V beside the ctle's instance in
-  rx_top, so that every deck has it; benches/guess_xrx.inc may take it
-  over.
+  26 s with a guess of CTP and CTN** (scratch receiver op). A `.nodeset`
+  of CTP and CTN at 1.1 V beside the ctle's instance in rx_top (commit
+  a2ac433) reached every deck, but the cal deck, which starts from zero
+  (uic), then stopped at 12.5 fs with "timestep too small" at the
+  post-amp's pair on all six samples at tt (`signoff sim ... cal
+  --corner tt --samples 6`): ngspice starts a uic transient from the
+  guess. Without the line the same sample ran on past the start (its
+  first 90 s checked). Fix: the guess is the ctle bench's own
+  (`v(xrx.ctp)`, `v(xrx.ctn)`); the solver's decks (ac, noise, eye) want
+  it in benches/guess_xrx.inc.
 - **No operating point at fast_cold with the ctle (open).** The ctle bench
   at fast_cold and a scratch op of the receiver fail gmin and source
   stepping and run the transient op for minutes; the same deck without the
@@ -1452,3 +1458,12 @@ ctle's HBTs are at VCE 0.77-0.83 V (pair), 1.12-1.33 V (QE1) and
 ctle alone); the eye deck's vce_max_v does not list them yet. The ac,
 noise and eye runs at tt reached the solver's operating point after gmin
 stepping (the ac deck without the ctle does so at slow_hot too).
+
+### Calibration with the ctle (DR24)
+
+The cal bench at tt on six samples (`signoff sim signoff/cutoffset_tia.toml
+cal --corner tt --samples 6 -j 2`, commit 67f06f8, ctle and the other
+cells from their schematics, drawn cells extracted): residual_mv
+0.61-2.55 (row offset, at most 5), done at 33 cycles, offset_pre_mv -15.5
+to -1.3, dac_spare_mv 46.6-61.7, residual in light 0.69-2.43 mV. The
+other corners, fast_hot above all (DR24), are not run yet.

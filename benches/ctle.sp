@@ -2,9 +2,6 @@
 .include spice/rx_top.spice
 .include benches/common_rx.inc
 .include benches/guess_xrx.inc
-* the ctle's outputs, near REF's level: without them the solver took
-* minutes to find the operating point at slow_hot
-.nodeset v(xrx.ctp)=1.1 v(xrx.ctn)=1.1
 ipd vpd pad dc 25u ac 1
 ccmp cmp 0 5f
 vrate rate 0 0

@@ -43,6 +43,8 @@
 *                      dark (design review DR17)
 *   rate_shift_mv      |mean of OUTP-OUTN with RATE high less the residual's
 *                      mean|, dark, the trimmed code held
+*   ctle_offset_mv     mean of CTP-CTN less mean of REF-SIG at code 100000,
+*                      before the search: the ctle's own offset at its output
 * The light part needs the reference low-pass (about 2.3 MHz) to settle:
 * in the second-stage deck's waveform it settled with a 52 ns constant at tt
 * (about 20% more with wcs passives), within 0.01 mV by 500 ns after the
@@ -158,6 +160,7 @@ xcdone done 0 cparasitic c=2f
 .option reltol=1e-4 klu
 .control
 save v(outp) v(outn) v(clk) v(rstn) v(done) v(vddl) v(rate)
++ v(xrx.ctp) v(xrx.ctn) v(xrx.ref) v(xrx.sig)
 + v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 * one transient from zero (uic): the power-up, then the bench sequence and
 * the search; points are kept from T0 - 120 ns on. At most 2 ns a step,
@@ -196,6 +199,8 @@ if tend lt 5.949u
   quit 1
 end
 meas tran vpre avg vd from=4.900u to=4.920u
+let vctle = v(xrx.ctp) - v(xrx.ctn) - v(xrx.ref) + v(xrx.sig)
+meas tran vctos avg vctle from=4.900u to=4.920u
 meas tran vlow avg vd from=4.935u to=4.950u
 meas tran vhigh avg vd from=4.965u to=4.980u
 * RST_N's release and DONE's rise at the kit buffers' outputs
@@ -237,6 +242,8 @@ echo "dac_low_mv = $&low"
 echo "dac_high_mv = $&high"
 echo "dac_step_mv = $&step"
 echo "dac_spare_mv = $&spare"
+let ctos = vctos*1e3
+echo "ctle_offset_mv = $&ctos"
 * The search's figures only if DONE rose after the release and the dark
 * window ends before RATE rises (T0 + 380 ns); else the run gives no
 * done_cycles or residual_mv, and the rows fail.

@@ -32,5 +32,7 @@ echo "power_mw = $&pmw"
 let hbt_pass = 1
 .include benches/hbt_vce.inc
 echo "vce_max_v = $&hbt_vce_max"
+echo "pa_tail_min_v = $&pa_tail_min"
+echo "pa_vcb_min_v = $&pa_vcb_min"
 .endc
 .end

@@ -1,8 +1,9 @@
 * Collector and emitter of every HBT of the receiver, for vce_max_v: control
 * lines, included twice by each eye deck inside .control. With hbt_pass = 0
 * (before the transient) it saves the nodes; with hbt_pass = 1 (after it)
-* it raises hbt_vce_max to the largest VCE over the run. A new cell's HBTs
-* are added here and nowhere else (design review DR21).
+* it raises hbt_vce_max to the largest VCE over the run, and gives the
+* postamp's lowest tail node and pair VCB (DR23). A new cell's HBTs are
+* added here and nowhere else (design review DR21).
 if hbt_pass eq 0
   save v(xrx.xtia.c1) v(xrx.xtia.x) v(xrx.xtia.c2) v(xrx.tia_out)
   save v(xrx.xpa.cp) v(xrx.xpa.cn) v(xrx.xpa.t) v(outp) v(outn) v(vdd)
@@ -28,6 +29,11 @@ else
   let hbt_vce_max = hbt_vce_max + (vce - hbt_vce_max)*(vce gt hbt_vce_max)
   let vce = vecmax(v(outp) - v(xrx.xpa.cn))
   let hbt_vce_max = hbt_vce_max + (vce - hbt_vce_max)*(vce gt hbt_vce_max)
+  * postamp's input window: its tail node and its pair's collector-base voltage
+  let pa_tail_min = vecmin(v(xrx.xpa.t))
+  let pa_vcb_min = vecmin(v(xrx.xpa.cp) - v(xrx.ctp))
+  let vcb = vecmin(v(xrx.xpa.cn) - v(xrx.ctn))
+  let pa_vcb_min = pa_vcb_min + (vcb - pa_vcb_min)*(vcb lt pa_vcb_min)
   * ctle: the pair (QP on CTN, QN on CTP) and the common-mode loop's pair
   let vce = vecmax(v(xrx.ctn) - v(xrx.xctle.ep))
   let hbt_vce_max = hbt_vce_max + (vce - hbt_vce_max)*(vce gt hbt_vce_max)

@@ -8,7 +8,7 @@ T {bias_tree: every bias of the receiver from IREF (100 uA from the bench refere
 VBN: gate of a diode hv NMOS at 5 uA per um of width, L = 1 um; every sink in the receiver mirrors it.
 VBP: hv PMOS diode at 2.5 uA per um of width, L = 1 um (the TIA bleed mirrors it).
 VBCAS: 2 VBE + 0.1 V from VSS, so that Q1 of the TIA sits at VCE = VBE + 0.05 V (it follows X, DR1).
-VBCAS2: VDD - 0.45 V, a mirrored 100 uA in 4.5 kohm from VDD, so the post-amp cascode follows VDD (DR7).} 0 -400 0 0 0.3 0.3 {}
+VBCAS2: VDD - 0.39 V at tt, a mirrored current in 3.2 kohm from VDD, so the post-amp cascode follows VDD (DR7).} 0 -400 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -200 0 0 {name=p1 lab=IREF}
 C {iopin.sym} 0 -170 0 0 {name=p2 lab=VBN}
 C {iopin.sym} 0 -140 0 0 {name=p3 lab=VBP}
@@ -77,8 +77,9 @@ C {lab_pin.sym} 2220 70 0 0 {name=l35 lab=VBCAS2}
 C {lab_pin.sym} 2180 100 0 0 {name=l36 lab=VBN}
 C {lab_pin.sym} 2220 130 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 2220 100 0 0 {name=l38 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2400 100 0 0 {name=R2 w=1e-6 l=17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {4.5 kohm: VBCAS2 = VDD - 0.45 V at 100 uA} 2360 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 100 0 0 {name=R2 w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {3.2 kohm: VBCAS2 0.39 V under VDD at tt (0.45 slow_cold), which keeps the post-amp pair's VCB above -0.2 V
+at slow_cold (-0.11 V; -0.29 V with 4.5 kohm, where VBCAS2 sat 0.62 V under VDD) and its VCE at 1.2 V or less (fast_hot)} 2360 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2400 70 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 2400 130 0 0 {name=l40 lab=VBCAS2}
 C {sg13g2_pr/cap_cmim.sym} 2600 100 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}

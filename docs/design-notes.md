@@ -1467,3 +1467,67 @@ cells from their schematics, drawn cells extracted): residual_mv
 0.61-2.55 (row offset, at most 5), done at 33 cycles, offset_pre_mv -15.5
 to -1.3, dac_spare_mv 46.6-61.7, residual in light 0.69-2.43 mV. The
 other corners, fast_hot above all (DR24), are not run yet.
+
+## The 25 Gb/s mode joined (rx_top, guess_xrx.inc, hbt_vce.inc, bias_tree, the model bench)
+
+Figures from `signoff sim signoff/cutoffset_tia.toml BENCH --corner C` on
+the joined branch (esd_sec1, esd_sec2 and tia_core extracted, the other
+cells schematic), or from scratch copies of a run folder's run.sp and
+cells.spice run with `ngspice -b`, as each item says.
+
+- **The ac deck lost its operating point at fast_cold once the ctle was
+  in** (dynamic and true gmin stepping and source stepping failed, then
+  the transient op ran on). The same deck without the ctle converged in
+  5.9 s (scratch, op only). Cause, found by bisection on scratch copies:
+  a power-up of the receiver at fast_cold (the startup deck, settle_us
+  0.165) gave every cell net's value, and starting guesses of all 104 of
+  them converged in 2.4 s; guesses of the comparator's nets alone
+  converged in 16.8 s, of its last stage alone (O3P, O3N, E3) in 16.4 s,
+  and of the ctle's and the bias tree's nets, or of the top-level nets,
+  did not. The comparator's hysteresis latch is the old trap (Operating
+  point) and the ctle's added nodes were enough to tip the solver at that
+  corner. Tried and failing: guesses of every ctle net, noopiter,
+  gminsteps 100, srcsteps 100, rshunt 1e10, the TIA's guesses moved to
+  fast_cold's levels. Fix: the latch is guessed in one state in
+  benches/guess_xrx.inc (O3P at VDD - 0.01 V, O3N at VDD - 0.33 V, E3 at
+  VDD - 1.22 V), with the ctle's outputs at 1.1 V. The ac deck then
+  converged at all five corners: zt 72.21, 73.12, 71.05, 72.63, 70.23
+  dBohm and bw 10.63, 10.23, 10.28, 10.80, 11.15 GHz (tt, slow_cold,
+  slow_hot, fast_cold, fast_hot).
+- **A guess of CTP and CTN inside rx_top** stopped the decks that start
+  from zero (the cal deck at 12.5 fs on six samples), as the earlier
+  guesses inside rx_top did. It stays in benches/guess_xrx.inc.
+- **The TIA's loop gain at 100 MHz fell from 23.47 to 20.62 dB with the
+  ctle in** (loop deck, tt; pm 98.4 to 99.4 degrees), while Q1's
+  collector current stayed at 3.87 mA (scratch op) and Rin at 100 MHz moved
+  only from 62.0 to 63.5 ohm (ac deck, tt). Not traced to a path; Rin,
+  the line's termination, is what the line was sized against, and it
+  did not move.
+- **The ctle's HBTs are in the VCE list (DR21).** benches/hbt_vce.inc
+  lists the pair (QP from CTN to EP, QN from CTP to EN) and the
+  common-mode loop's pair (QE1 from PG to EE, QE2 from PD to EE). A
+  scratch copy of the ac deck's tt run folder with the list's two passes
+  around a 100 ps transient printed vce_max_v = 1.231 V; the same deck
+  with CTN held at 2.0 V by a bench source (so QP sees about 1.7 V)
+  printed 1.706 V, so a ctle device over 1.5 V is reported.
+- **The post-amp pair's collector-base voltage was -0.29 V at slow_cold
+  (DR23)**, under the plan's -0.2 V, with or without the ctle: VBCAS2 sat
+  0.62 V under VDD there (4.5 kohm of rppd at wcs and the mirrored
+  current), not the 0.45 V planned, and the pair's collectors followed it
+  down. Fix: R2 of bias_tree 1u/12u (3.2 kohm) for 1u/17u. Scratch
+  operating points of the ac deck with 17, 14 and 12 um (five corners):
+
+  | R2 length | VBCAS2 slow_cold / tt / fast_hot | pair VCB slow_cold | slow_hot | pair VCE fast_hot | cascode VCE slow_cold |
+  |---|---|---|---|---|---|
+  | 17 um | 1.752 / 1.955 / 2.140 V | -0.289 V | -0.246 V | 1.061 V | 1.118 V |
+  | 14 um | 1.858 / 2.048 / 2.223 V | -0.183 V | -0.123 V | 1.142 V | 1.013 V |
+  | 12 um (kept) | 1.930 / 2.111 / 2.279 V | -0.112 V | -0.041 V | 1.197 V | 0.942 V |
+
+  The post-amp's tail node is unchanged (0.270-0.290 V). The eye decks
+  now print the post-amp's lowest tail node and pair VCB over the run
+  (pa_tail_min_v, pa_vcb_min_v), so the signal is included.
+- **The model follows the ctle.** rx_model has CTLE_GAIN, the ctle's gain
+  at 100 MHz with RATE low from a block deck of its own (the ctle driven
+  at REF's and SIG's levels, loaded by the post-amp); the tia and lpf
+  decks load ref_lpf with the ctle. `signoff sim ... model --corner tt`
+  (first ctle, first line): CTLE_GAIN 1.211, zt_err_db 0.016.

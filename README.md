@@ -2,35 +2,54 @@
 
 A 10 Gb/s NRZ optical receiver front end on IHP SG13G2, for a co-packaged
 optical I/O chiplet: a photodiode pad behind distributed ESD protection, an
-npn13G2 shunt-feedback transimpedance amplifier, a post-amplifier into 100 ohm
-differential, and a 6-bit offset DAC that a successive-approximation loop
-trims at power-up (cal_fsm, a SystemVerilog successive-approximation state
-machine at the 1.2 V logic supply, co-simulated with the transistors). Its headline figure is
-the input-referred noise current, at most 0.9 uA rms over 5 GHz, behind a fully
-ESD-protected pad.
+npn13G2 shunt-feedback transimpedance amplifier, a switchable continuous-time
+equalizer, a post-amplifier into 100 ohm differential, and a 6-bit offset DAC
+that a successive-approximation loop trims at power-up (cal_fsm, a
+SystemVerilog state machine at the 1.2 V logic supply, co-simulated with the
+transistors). Its headline figure is the input-referred noise current, at
+most 0.9 uA rms over 5 GHz, behind a fully ESD-protected pad. A RATE pin
+selects a 25 Gb/s mode, in which the equalizer (ctle) boosts the top of the
+band.
 
 The pad, the photodiode (100 fF) and two protection sections split by two
-off-core inductors (1.5 and 2.0 nH, Q = 10 at 5 GHz) form an artificial line into the
-TIA instead of one lumped capacitance: the pad's capacitance is counted in the
-network.
+off-core inductors (0.7 and 1.6 nH, Q = 10 at 5 GHz) form an artificial line
+into the TIA instead of one lumped capacitance: the pad's capacitance is
+counted in the network.
 
 ```
  PD: anode on the pad,   off-core          off-core
- cathode on VPD          L1 (1.5 nH, Q10)  L2 (2.0 nH, Q10)
+ cathode on VPD          L1 (0.7 nH, Q10)  L2 (1.6 nH, Q10)
  I_pd || 100 fF --[pad 35 fF]--+---LLLL---+---LLLL---+--R_IN--> TIA_IN (Q1 base)
                                PAD     esd_sec1    esd_sec2 (N2)
  rail_clamp VDD-VSS (RC-triggered sg13_hv NMOS, 6.6 mm)
 
- N2 -> tia_core -> TIA_OUT -> ref_lpf: SIG (R_M || C_M) -> postamp INN
-                                       REF (R_LPF, C_LPF, 2.3 MHz) -> postamp INP
+ N2 -> tia_core -> TIA_OUT -> ref_lpf: SIG (R_M || C_M) -> ctle INN
+                                       REF (R_LPF, C_LPF, 2.3 MHz) -> ctle INP
+ ctle (boost closed by PK) CTP/CTN -> postamp INP/INN
  postamp OUTP/OUTN -> 100 ohm differential; offset_dac sinks into them
  comparator (npn13G2 preamp, RC, hysteresis) senses OUTP-OUTN -> CMP (0/VDDL)
  cal_fsm (SystemVerilog, VDDL): CLK 100 MHz, RST_N, CMP -> CODE[5:0], DONE at 33 cycles
  6 x lvl_shift VDDL -> VDD: CODE -> D[5:0] -> DAC switch gates (100000 = mid-scale)
+ 7th lvl_shift VDDL -> VDD: RATE -> PK, PKB (the ctle's boost switch)
  bias_tree (sg13_hv mirrors) from IREF (100 uA): VBN, VBP, VBCAS, VBCAS2
 ```
 
 Light makes OUTP-OUTN positive; a higher DAC code makes it more positive.
+
+## Pins
+
+| pin | kind | function |
+|---|---|---|
+| PAD | analog in | photodiode anode; the cathode goes to VPD, a clean bias at or above VDD |
+| OUTP, OUTN | analog out | differential output into a 100 ohm differential load |
+| RATE | logic in (VDDL) | low for 10 Gb/s, high for 25 Gb/s (closes the ctle's boost) |
+| IREF | analog in | reference current, 100 uA into the pin |
+| CLK | logic in (VDDL) | calibration clock, 100 MHz |
+| RST_N | logic in (VDDL) | active low; the calibration runs once after its release |
+| DONE | logic out (VDDL) | high when the calibration has ended |
+| VDD | supply | 2.5 V analog |
+| VDDL | supply | 1.2 V logic |
+| VSS | ground | |
 
 ## Results
 
@@ -142,10 +161,11 @@ the one list of what is not met or not built yet; CI prints it.
 | `cells/*.sch` | leaf cells, xschem schematics; `make netlists` writes `build/netlists/CELL.spice` |
 | `spice/rx_top.spice` | the receiver: leaf cells, pad and the off-core inductors (hand-written) |
 | `layout/*.py` | KLayout scripts of the drawn cells esd_sec1, esd_sec2 (one section script, `esd_section.py`) and tia_core; `plot.py` draws the PNG |
-| `benches/*.sp` | ngspice decks: ac, noise, eye, loop, startup, hbm, cmp, cal (co-simulated with cal_fsm), esd_sparam; esd_sec1_cap, esd_sec2_cap and tia_core_zt for the drawn cells' own rows |
+| `benches/*.sp` | ngspice decks: ac, noise, eye, loop, startup, hbm, cmp, cal (co-simulated with cal_fsm), esd_sparam; with RATE high ac25, noise25, eye25; ctle (the equalizer's gain and boost in both modes, a design bench with no row); esd_sec1_cap, esd_sec2_cap and tia_core_zt for the drawn cells' own rows |
 | `benches/common_rx.inc`, `benches/guess_xrx.inc` | the receiver decks' shared surroundings and the starting guesses of their operating point |
+| `benches/hbt_vce.inc` | the list of every HBT's collector and emitter for vce_max_v, used by both eye decks |
 | `benches/crossings.toml` | the crossings of the specification's ranges, run once outside CI by `make crossings` |
-| `scripts/prbs7.py`, `scripts/eye.py`, `scripts/eye_plot.py` | PRBS7 stimulus, eye measurement, eye plot |
+| `scripts/prbs7.py`, `scripts/eye.py`, `scripts/eye_plot.py` | PRBS7 stimulus at 10 and 25 Gb/s, eye measurement, eye plot |
 | `rtl/cal_fsm.sv` | the calibration state machine (synthesisable, sg13g2_stdcell at VDDL) |
 | `rtl/rx_model.sv` | the real-number model of the receiver (SystemVerilog, Icarus) |
 | `benches/cosim/`, `mk/cosim.mk` | the co-simulated cal bench's Verilog top, compiled by `make cosim` for ngspice's d_cosim |
@@ -158,4 +178,4 @@ the one list of what is not met or not built yet; CI prints it.
 | `tests/` | tests of the measurement code; `tests/faults/` planted faults (patches) |
 | `signoff/` | locked rows and corners, the receiver's configuration, the drawn cells' analog configurations, the pending list |
 | `docs/design-notes.md` | design failures met, with cause and fix; attempts at missed limits; the CI time ledger |
-| `docs/design-review.md` | the review findings DR1-DR17 and the runs that show them fixed |
+| `docs/design-review.md` | the review findings DR1-DR25 and the runs that show them fixed |

@@ -42,6 +42,7 @@ Light makes OUTP-OUTN positive; a higher DAC code makes it more positive.
 |---|---|---|
 | PAD | analog in | photodiode anode (80 um pad, TopMetal2); the photodiode's cathode goes to VPD, a clean bias at or above VDD |
 | OUTP, OUTN | analog out | differential output, 50 ohm back-terminated a side, into a 100 ohm differential load; common mode about VDD - 0.36 V |
+| RATE | logic in (VDDL) | low for 10 Gb/s, high for 25 Gb/s: it closes the ctle's boost through a seventh level shifter |
 | IREF | analog in | reference current, 100 uA into the pin (every bias comes from it) |
 | CLK | logic in (VDDL) | calibration clock, 100 MHz |
 | RST_N | logic in (VDDL) | active low; the calibration runs once after its release |

@@ -8,7 +8,7 @@ T {ctle: switchable continuous-time equalizer between ref_lpf and postamp. An np
 DR24) with split hv NMOS tails and R_S between the emitters; C_S bridges R_S through MSW, which PK closes (RATE high).
 Both modes share the DC path, so a trim made dark holds when RATE changes. INP high makes OUTN fall (INP to OUTP non-inverting).
 Loads: R_L from TOP, a node that MPS drives; the common-mode loop (QE1, QE2, MPD, MPO) sets TOP so that the output
-common mode (OCM, sensed by ROP and RON) equals the input common mode (ICM, sensed by RIP and RIN), which is TIA_OUT's level
+common mode (OCM, sensed by ROP and RON) equals REF's level (ICM, sensed by RIP and RIN from INP alone), which is TIA_OUT's level
 less the base-current drop: the postamp's input then tracks VBE over the corners as it did on TIA_OUT (DR23).
 With the output at the input's level the pair's VCE is about 0.85 V, so the cell has no cascode and VBCAS2 is unused.} 0 -600 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -330 0 0 {name=p1 lab=INP}
@@ -60,11 +60,12 @@ C {lab_pin.sym} 2180 100 0 0 {name=l24 lab=PK}
 C {lab_pin.sym} 2220 130 0 0 {name=l25 lab=SB}
 C {lab_pin.sym} 2220 100 0 0 {name=l26 lab=VSS}
 T {switch 200/0.45: wider ones raised the boost at 12.5 GHz but added off-state capacitance that lifts the flat mode} 2160 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2500 100 0 0 {name=RBA w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 100 0 0 {name=RBA w=0.5e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 70 0 0 {name=l27 lab=SA}
 C {lab_pin.sym} 2500 130 0 0 {name=l28 lab=PKB}
-T {21 kohm: holds SA and SB at PKB, so at VDD with the switch off (junctions reverse biased, less off-state capacitance) and at 0 V with it on} 2460 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 100 0 0 {name=RBB w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {3.3 kohm: holds SA and SB at PKB, so at VDD with the switch off (junctions reverse biased, less off-state capacitance) and at 0 V with it on;
+with 21 kohm, C_S recharged through it for 39 ns after RATE changed and the trimmed output moved by up to 1.1 mV meanwhile} 2460 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 100 0 0 {name=RBB w=0.5e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 70 0 0 {name=l29 lab=SB}
 C {lab_pin.sym} 2800 130 0 0 {name=l30 lab=PKB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 500 0 0 {name=MBT l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -110,9 +111,10 @@ T {supplies both tails (6.2 mA) at VSG about 1.1 V; VSD 1.0 V at slow_cold} 2160
 C {sg13g2_pr/rppd.sym} 100 900 0 0 {name=RIP w=0.5e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 870 0 0 {name=l57 lab=INP}
 C {lab_pin.sym} 100 930 0 0 {name=l58 lab=ICM}
-T {50 kohm a side: 0.05 dB of loading on SIG at 100 MHz} 60 950 0 0 0.2 0.2 {}
+T {50 kohm each, both from INP (REF), which carries no signal above 2.3 MHz: sensed from INP and INN
+the loop took SIG's half of the signal as common mode and moved Zt at 100 MHz by 0.13 dB (tt)} 60 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 900 0 0 {name=RIN w=0.5e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 870 0 0 {name=l59 lab=INN}
+C {lab_pin.sym} 400 870 0 0 {name=l59 lab=INP}
 C {lab_pin.sym} 400 930 0 0 {name=l60 lab=ICM}
 C {sg13g2_pr/rppd.sym} 700 900 0 0 {name=ROP w=0.5e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 870 0 0 {name=l61 lab=OUTP}

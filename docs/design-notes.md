@@ -1531,3 +1531,15 @@ cells.spice run with `ngspice -b`, as each item says.
   at REF's and SIG's levels, loaded by the post-amp); the tia and lpf
   decks load ref_lpf with the ctle. `signoff sim ... model --corner tt`
   (first ctle, first line): CTLE_GAIN 1.211, zt_err_db 0.016.
+- **rate_shift_mv read 0.36-1.13 mV at tt (4 of 6 samples over 0.5 mV)
+  with the ctle in** (`signoff sim ... cal --corner tt -j 2`, schematic
+  ctle and R2 of 17 um). The trace of sample 2 shows a settling, not a
+  shift: OUTP-OUTN jumps from -1.41 to +0.91 mV when RATE rises at
+  T0 + 380 ns and decays back toward -1.41 mV with about 35 ns, still at
+  -0.64 mV at +415 ns. Cause: RBA and RBB (21 kohm) hold the switch's
+  source and drain at PKB, so when RATE rises SA and SB fall by VDD
+  through 1.84 pF each with a 39 ns constant, and the mismatch of the two
+  halves turns the common kick into a differential one. The same runs:
+  offset 0.48-2.58 mV, offset_pre_mv -13.75 to 20.93 mV, dac_spare_mv at
+  least 43.4 mV, ctle_offset_mv -2.18 to 8.40 mV, offset_shift_mv -0.86 to
+  +0.13 mV (it was -0.33 to -0.05 mV without the ctle).

@@ -21,8 +21,9 @@
 *                    rising clock edge after the release (about +345 ns)
 *   DONE + 10-30 ns  residual_mv
 *   +375 ns          the clock's last rising edge (41 periods)
-*   +380 to +415 ns  RATE high (25 Gb/s): rate_shift_mv from +395 to +415 ns
-*   +420 ns          25 uA DC through the photodiode model
+*   +380 to +415 ns  RATE high (25 Gb/s): rate_shift_mv from +395 to +415 ns,
+*                    against RATE low at +355 to +375 and +435 to +455 ns
+*   +460 ns          25 uA DC through the photodiode model
 *   +900 to +950 ns  residual_light_mv; the run ends at +950 ns
 * Figures:
 *   offset_pre_mv      mean of OUTP-OUTN at code 100000, before the search
@@ -41,8 +42,10 @@
 *   residual_light_mv  |mean of OUTP-OUTN| in 25 uA, 480-530 ns after the step
 *   offset_shift_mv    signed mean in light less signed mean after DONE,
 *                      dark (design review DR17)
-*   rate_shift_mv      |mean of OUTP-OUTN with RATE high less the residual's
-*                      mean|, dark, the trimmed code held
+*   rate_shift_mv      |mean of OUTP-OUTN with RATE high less the mean of
+*                      the RATE-low windows before and after it|, dark, the
+*                      trimmed code held; the two sides cancel the tail
+*                      that the search's last code edge leaves on REF
 *   ctle_offset_mv     mean of CTP-CTN less mean of REF-SIG at code 100000,
 *                      before the search: the ctle's own offset at its output
 * The light part needs the reference low-pass (about 2.3 MHz) to settle:
@@ -74,8 +77,8 @@ rref vdd iref 10meg
 * 100 ohm differential load (the next chip's termination)
 rload outp outn 100
 * photodiode: DC photocurrent from VPD into the pad (anode), dark, then
-* 25 uA from T0 + 420 ns (after the RATE window)
-ipd vpd pad pwl(0 0 {t0+420n} 0 {t0+420.1n} 25u)
+* 25 uA from T0 + 460 ns (after the RATE window)
+ipd vpd pad pwl(0 0 {t0+460n} 0 {t0+460.1n} 25u)
 xrx pad outp outn cmp d5 d4 d3 d2 d1 d0 rate iref vdd vddl 0 rx_top
 
 * --- clock and reset: sources with finite edges behind a source resistance,
@@ -177,7 +180,7 @@ save v(outp) v(outn) v(clk) v(rstn) v(done) v(vddl) v(rate)
 * steps, and tt sample 1 at 2 ns in an earlier form of this deck (the
 * clock from T0 - 195 ns). A clock period costs about 90 time steps
 * at trtol 1 (60 at 7), from the kit clock buffer's edges.
-tran 10p 5.95u 4.88u 2n uic
+tran 10p 5.99u 4.88u 2n uic
 let vd = v(outp) - v(outn)
 * VDDL as the corner sets it (the logic threshold is half of it)
 meas tran vlogic find v(vddl) at=4.95u
@@ -194,7 +197,7 @@ wrdata cal.dat vd code dne
 * Figures only from a run that reached its end: a transient that stopped
 * early ("timestep too small") gives none, and exits 1.
 let tend = time[length(time) - 1]
-if tend lt 5.949u
+if tend lt 5.989u
   echo "cal: the transient stopped at $&tend s"
   quit 1
 end
@@ -222,7 +225,9 @@ let tr1 = tdone + 10n
 let tr2 = tdone + 30n
 meas tran vres avg vd from=$&tr1 to=$&tr2
 meas tran vrate avg vd from=5.395u to=5.415u
-meas tran vlight avg vd from=5.900u to=5.950u
+meas tran vbefore avg vd from=5.355u to=5.375u
+meas tran vafter avg vd from=5.435u to=5.455u
+meas tran vlight avg vd from=5.940u to=5.990u
 meas tran codef find code at=$&tr2
 let pre = vpre*1e3
 let low = vlow*1e3
@@ -236,7 +241,7 @@ let spare = spare - step
 let res = abs(vres)*1e3
 let resl = abs(vlight)*1e3
 let shift = (vlight - vres)*1e3
-let rshift = abs(vrate - vres)*1e3
+let rshift = abs(vrate - (vbefore + vafter)/2)*1e3
 echo "offset_pre_mv = $&pre"
 echo "dac_low_mv = $&low"
 echo "dac_high_mv = $&high"

@@ -11,7 +11,7 @@ Usage: cal_trace_plot.py DATFILE PNG --run "WHAT RAN"
   --run names the run that made the data and whether its cells came from
   the schematic or an extracted layout; it is printed on the plot.
   --t0 (default 5e-6 s), --release (default 20e-9 s after T0) and --light
-  (default 420e-9 s after T0) are the deck's T0, RST_N's release and the
+  (default 460e-9 s after T0) are the deck's T0, RST_N's release and the
   step to 25 uA of photocurrent.
 """
 import argparse
@@ -86,7 +86,7 @@ def done_time(data):
     return t[i] + (0.5 - d[i]) * (t[i + 1] - t[i]) / (d[i + 1] - d[i])
 
 
-def plot(data, png, run, t0=5e-6, release=20e-9, light=420e-9):
+def plot(data, png, run, t0=5e-6, release=20e-9, light=460e-9):
     """Two panels against time after T0 in ns: OUTP-OUTN (mV) and the code."""
     tdone = done_time(data)
     t = (data["time"] - t0) * 1e9
@@ -127,7 +127,7 @@ def main(argv=None):
                    help="the run that made the data, and schematic or extracted")
     p.add_argument("--t0", type=float, default=5e-6)
     p.add_argument("--release", type=float, default=20e-9)
-    p.add_argument("--light", type=float, default=420e-9)
+    p.add_argument("--light", type=float, default=460e-9)
     a = p.parse_args(argv)
     try:
         plot(load(a.datfile), a.png, a.run, a.t0, a.release, a.light)

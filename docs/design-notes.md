@@ -1467,3 +1467,86 @@ cells from their schematics, drawn cells extracted): residual_mv
 0.61-2.55 (row offset, at most 5), done at 33 cycles, offset_pre_mv -15.5
 to -1.3, dac_spare_mv 46.6-61.7, residual in light 0.69-2.43 mV. The
 other corners, fast_hot above all (DR24), are not run yet.
+
+### Negative capacitance at the outputs (hf25 and flatness attempts)
+
+The three attempts below add a negative-capacitance pair at the ctle's
+outputs to cancel part of the post-amp's input capacitance on R_L, so that
+the output pole rises and the boost keeps rising towards 12.5 GHz. QXP
+(collector OUTP, base OUTN, emitter XP) and QXN (collector OUTN, base OUTP,
+emitter XN) are one npn13G2 of Nx = 1 each, fed by hv NMOS tails of
+60/0.5 um on VBT (about 0.55 mA each), with CX between XP and XN. Each
+output then sees about -2 CX. The emitters have no DC path between them,
+so the pair has no negative resistance at DC, and the ctle's DC path and
+offset are unchanged. The pair's current flows through R_L, and the
+common-mode loop moves TOP up by about 30 mV to keep the outputs at the
+input's level (ctle_ocm_v within 0.3 mV of ctle_icm_v in every run
+below).
+
+Scratch runs: the run.sp and cells.spice of a `signoff sim
+signoff/cutoffset_tia.toml ctle|ac25|noise --corner slow_hot` run on
+commit 55d0b07 (esd_sec1, esd_sec2 and tia_core extracted), with the
+ctle's subcircuit in cells.spice edited and, for the other corners, the
+model, temperature and supply lines of run.sp set to the corner's, run by
+`ngspice -b run.sp` in the same folder. zt25_rel_db from the ctle deck and
+from the ac25 deck agree within 0.02 dB.
+
+The receiver's response with RATE high is not a slow roll-off at the
+slow corners. In the ac25 run of the committed design at slow_hot (Zt
+relative to 100 MHz) it is +4.4 dB at 9.5 GHz, +1.4 dB at 10.5 GHz,
+-4.1 dB at 11.5 GHz and -9.1 dB at 12.5 GHz, about 5 dB per GHz, which is
+the line's cut-off at Rin = 77 ohm. A boost that lifts 12.5 GHz by 6 dB
+more lifts 9-10 GHz nearly as much, so the gain at 12.5 GHz is bought
+with peaking25_db. Figures at five corners are given in the order
+slow_hot, slow_cold, tt, fast_hot, fast_cold.
+
+| attempt | what changed | ctle_flat_db | zt25_rel_db | peaking25_db | irn_ua (slow_hot) | ctle_power_mw |
+|---|---|---|---|---|---|---|
+| committed design | none (ac25, noise by `signoff sim`) | 0.44-0.74 (previous figures, not rerun) | -9.09, -5.82, -2.52, -0.89, -0.16 | 4.46, 4.92, 5.66, 6.13, 7.36 | 0.823 | 14.7-17.0 |
+| 1 | CX 96 fF (8 um square) fixed between XP and XN | 3.26 slow_hot (+2.82 dB at 5 GHz) | -6.90 slow_hot | 7.61 slow_hot | 0.819 | 17.06 slow_hot |
+| 2 | CX switched like C_S: CXP and CXN (11.3 um square, about 190 fF each) into a 50/0.45 hv NMOS (MSX) on PK, XA and XB held at PKB by 21 kohm | 0.66 slow_hot | -7.28 slow_hot | 7.16 slow_hot | 0.823 | 17.06 slow_hot |
+| 3 | as 2, MSX 30/0.45 | 0.60 slow_hot, 0.75 slow_cold, 0.91 tt, 1.01 fast_hot, 1.16 fast_cold | -7.46, -3.52, +0.28, +1.98, +3.65 | 6.91, 8.24, 9.00, 8.90, 10.45 | 0.823 | 17.06, 17.13, 18.48, 19.73, 19.82 |
+
+Two variants of attempt 3 moved little: MSX 20/0.45 gave ctle_flat_db
+0.57 and zt25_rel_db -7.62 at slow_hot, and MSX 20/0.45 with MSW
+narrowed to 120/0.45 gave 0.91 and +1.11 at fast_hot.
+
+- **A fixed negative capacitance lifted the flat mode by 3 dB.** It acts
+  in both modes, and in the flat mode it also raises the output pole that
+  held the emitter node's zero (the tails' and the open switch's
+  capacitance) in check, so attempt 1 peaked by 2.8 dB at 5 GHz with RATE
+  low. Fix: CX through a switch closed by PK (attempts 2 and 3).
+- **The switched pair still acts with RATE low.** XP and XN keep the
+  tails' drain capacitance (60 um each) and, through CXP and CXN, the
+  open switch's junctions, so each output still sees a few tens of fF of
+  negative capacitance. At slow_hot that cures the committed design's
+  droop (-0.77 dB at 10 GHz becomes +0.09 dB), but the 5 GHz bump grows
+  from +0.20 to +0.59 dB, and at the fast corners, where R_L is lower and
+  the output pole was already high, the flat mode rises to +1.0 dB
+  (fast_hot) and +1.15 dB (fast_cold) at 10 GHz. A narrower MSX or MSW
+  trims this by about 0.1 dB. Not fixed: the flat mode's corner spread
+  (droop at slow_hot, bump at the fast corners) is larger than the
+  0.5 dB budget allows once the output pole moves up.
+- **The pair's current takes the power to the budget's edge.** With the
+  two 0.55 mA tails the ctle draws 19.73 mW at fast_hot and 19.82 mW at
+  fast_cold against 20 mW, so more current in the main pair (the other
+  way to raise the output pole at the same DC gain) is not available
+  beside it.
+- **Operating point.** A first try with 40/0.5 tails and CX 54 fF, and
+  attempt 3 with MSW 120/0.45, sat in gmin stepping at slow_hot for over
+  2 minutes and were stopped. The ctle bench of the committed design at
+  slow_hot (`signoff sim signoff/cutoffset_tia.toml ctle --corner
+  slow_hot`) was still in dynamic gmin stepping at its first operating
+  point after 6 minutes and was stopped, and a scratch copy of the same
+  deck went into true gmin stepping, while the scratch copies with the
+  pair added reached it in about a minute. Not investigated further.
+
+Kept: the committed ctle, unchanged. No attempt meets hf25 at slow_hot
+(best -6.90 dB with a flat mode of 3.26 dB), and every attempt that
+brings slow_hot and slow_cold closer to -3 dB breaks the flat mode at
+more corners than the committed design does (1.16 dB worst against
+0.74 dB) and peaks by 7-10 dB near 8-9 GHz, which the 25 Gb/s eye would
+pay for. hf25 and the flat mode at slow_hot and slow_cold stay open. A
+line with less cut-off at slow_hot (design notes, ESD line for both
+rates) or a second, higher equalizing zero is needed before this stage's
+boost can close hf25.

@@ -1550,3 +1550,20 @@ pay for. hf25 and the flat mode at slow_hot and slow_cold stay open. A
 line with less cut-off at slow_hot (design notes, ESD line for both
 rates) or a second, higher equalizing zero is needed before this stage's
 boost can close hf25.
+
+The kept design's figures, from `signoff sim signoff/cutoffset_tia.toml
+BENCH --corner C` on commit 95f1867 (the ctle of 55d0b07, esd_sec1,
+esd_sec2 and tia_core extracted):
+
+| figure | slow_hot | slow_cold | tt | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| ac: zt (dBohm) | 71.05 | 73.12 | 72.21 | 70.23 | 72.63 |
+| ac: bw (GHz) | 10.28 | 10.23 | 10.63 | 11.15 | 10.80 |
+| ac: peaking_db | 0.20 | 0.14 | 0.28 | 1.52 | 2.16 |
+| noise: irn_ua | 0.823 | 0.710 | 0.684 | 0.696 | 0.599 |
+| ac25: zt25_dbohm | 71.05 | 73.12 | 72.21 | 70.23 | 72.63 |
+| ac25: zt25_rel_db | -9.09 | -5.82 | -2.52 | -0.89 | -0.16 |
+| ac25: peaking25_db | 4.46 | 4.92 | 5.66 | 6.13 | 7.36 |
+
+At slow_hot the eye bench gives eye_mv 159.2 with 0 bit errors, power_mw
+62.70 and vce_max_v 1.241, and noise25 gives irn25_ua 1.700.

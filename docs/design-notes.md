@@ -1502,7 +1502,7 @@ slow_hot, slow_cold, tt, fast_hot, fast_cold.
 
 | attempt | what changed | ctle_flat_db | zt25_rel_db | peaking25_db | irn_ua (slow_hot) | ctle_power_mw |
 |---|---|---|---|---|---|---|
-| committed design | none (ac25, noise by `signoff sim`) | 0.44-0.74 (previous figures, not rerun) | -9.09, -5.82, -2.52, -0.89, -0.16 | 4.46, 4.92, 5.66, 6.13, 7.36 | 0.823 | 14.7-17.0 |
+| committed design | none (ctle, ac25, noise by `signoff sim`) | no figure, 0.51, 0.44, 0.48, 0.60 | -9.09, -5.82, -2.52, -0.89, -0.16 | 4.46, 4.92, 5.66, 6.13, 7.36 | 0.823 | 14.7-17.0 |
 | 1 | CX 96 fF (8 um square) fixed between XP and XN | 3.26 slow_hot (+2.82 dB at 5 GHz) | -6.90 slow_hot | 7.61 slow_hot | 0.819 | 17.06 slow_hot |
 | 2 | CX switched like C_S: CXP and CXN (11.3 um square, about 190 fF each) into a 50/0.45 hv NMOS (MSX) on PK, XA and XB held at PKB by 21 kohm | 0.66 slow_hot | -7.28 slow_hot | 7.16 slow_hot | 0.823 | 17.06 slow_hot |
 | 3 | as 2, MSX 30/0.45 | 0.60 slow_hot, 0.75 slow_cold, 0.91 tt, 1.01 fast_hot, 1.16 fast_cold | -7.46, -3.52, +0.28, +1.98, +3.65 | 6.91, 8.24, 9.00, 8.90, 10.45 | 0.823 | 17.06, 17.13, 18.48, 19.73, 19.82 |
@@ -1519,11 +1519,11 @@ narrowed to 120/0.45 gave 0.91 and +1.11 at fast_hot.
 - **The switched pair still acts with RATE low.** XP and XN keep the
   tails' drain capacitance (60 um each) and, through CXP and CXN, the
   open switch's junctions, so each output still sees a few tens of fF of
-  negative capacitance. At slow_hot that cures the committed design's
-  droop (-0.77 dB at 10 GHz becomes +0.09 dB), but the 5 GHz bump grows
-  from +0.20 to +0.59 dB, and at the fast corners, where R_L is lower and
-  the output pole was already high, the flat mode rises to +1.0 dB
-  (fast_hot) and +1.15 dB (fast_cold) at 10 GHz. A narrower MSX or MSW
+  negative capacitance. At slow_hot attempt 3 is +0.09 dB at 10 GHz, so
+  the droop there is gone, but +0.59 dB at 5 GHz. At the fast corners,
+  where R_L is lower and the output pole was already high, it rises to
+  +0.99 dB (fast_hot) and +1.15 dB (fast_cold) at 10 GHz, against +0.16
+  and +0.32 dB for the committed design. A narrower MSX or MSW
   trims this by about 0.1 dB. Not fixed: the flat mode's corner spread
   (droop at slow_hot, bump at the fast corners) is larger than the
   0.5 dB budget allows once the output pole moves up.
@@ -1539,14 +1539,17 @@ narrowed to 120/0.45 gave 0.91 and +1.11 at fast_hot.
   slow_hot`) was still in dynamic gmin stepping at its first operating
   point after 6 minutes and was stopped, and a scratch copy of the same
   deck went into true gmin stepping, while the scratch copies with the
-  pair added reached it in about a minute. Not investigated further.
+  pair added reached it in about a minute. The same bench at the other
+  four corners ran in 24 s (slow_cold, tt) to 114 s (fast_hot), and at
+  fast_cold it now reaches its operating point (the guesses of
+  benches/guess_xrx.inc). Not investigated further.
 
 Kept: the committed ctle, unchanged. No attempt meets hf25 at slow_hot
 (best -6.90 dB with a flat mode of 3.26 dB), and every attempt that
 brings slow_hot and slow_cold closer to -3 dB breaks the flat mode at
 more corners than the committed design does (1.16 dB worst against
-0.74 dB) and peaks by 7-10 dB near 8-9 GHz, which the 25 Gb/s eye would
-pay for. hf25 and the flat mode at slow_hot and slow_cold stay open. A
+0.60 dB) and peaks by 7-10 dB near 8-9 GHz, which the 25 Gb/s eye would
+pay for. hf25 (slow_hot, slow_cold) and the flat mode stay open. A
 line with less cut-off at slow_hot (design notes, ESD line for both
 rates) or a second, higher equalizing zero is needed before this stage's
 boost can close hf25.
@@ -1564,6 +1567,14 @@ esd_sec2 and tia_core extracted):
 | ac25: zt25_dbohm | 71.05 | 73.12 | 72.21 | 70.23 | 72.63 |
 | ac25: zt25_rel_db | -9.09 | -5.82 | -2.52 | -0.89 | -0.16 |
 | ac25: peaking25_db | 4.46 | 4.92 | 5.66 | 6.13 | 7.36 |
+| ctle: ctle_flat_db | no figure | 0.51 | 0.44 | 0.48 | 0.60 |
+| ctle: ctle_lo_5g_db, ctle_lo_10g_db | no figure | 0.33, -0.54 | 0.44, -0.11 | 0.47, 0.16 | 0.58, 0.32 |
+| ctle: ctle_gain_db, ctle_gain25_db | no figure | 1.67, 1.67 | 1.66, 1.66 | 1.40, 1.40 | 1.99, 1.99 |
+| ctle: ctle_power_mw | no figure | 14.75 | 15.90 | 16.99 | 17.05 |
+| ctle: ctle_ocm_v less ctle_icm_v (mV) | no figure | 0.13 | 0.16 | 0.44 | 0.22 |
+| ctle: pa_tail_v | no figure | 0.286 | 0.284 | 0.283 | 0.270 |
 
 At slow_hot the eye bench gives eye_mv 159.2 with 0 bit errors, power_mw
-62.70 and vce_max_v 1.241, and noise25 gives irn25_ua 1.700.
+62.70 and vce_max_v 1.241, and noise25 gives irn25_ua 1.700. The flat
+mode misses its 0.5 dB at fast_cold (0.60 dB, +0.58 dB at 5 GHz) as well
+as at slow_cold, and the ctle bench at slow_hot gives no figure (above).

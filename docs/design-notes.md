@@ -1537,8 +1537,10 @@ narrowed to 120/0.45 gave 0.91 and +1.11 at fast_hot.
   2 minutes and were stopped. The ctle bench of the committed design at
   slow_hot (`signoff sim signoff/cutoffset_tia.toml ctle --corner
   slow_hot`) was still in dynamic gmin stepping at its first operating
-  point after 6 minutes and was stopped, and a scratch copy of the same
-  deck went into true gmin stepping, while the scratch copies with the
+  point after 6 minutes and was stopped. A second run failed dynamic gmin
+  stepping after about 14 minutes and was still in true gmin stepping at
+  22 minutes when it was stopped, and a scratch copy of the same deck
+  went into true gmin stepping, while the scratch copies with the
   pair added reached it in about a minute. The same bench at the other
   four corners ran in 24 s (slow_cold, tt) to 114 s (fast_hot), and at
   fast_cold it now reaches its operating point (the guesses of

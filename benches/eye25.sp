@@ -9,6 +9,10 @@
 .include build/stim/prbs7_25g.inc
 .include benches/common_rx.inc
 .include benches/guess_xrx.inc
+* RATE-high states of the seventh level shifter and the ctle's switch nodes:
+* with gear and reltol 1e-4 the operating point at tt failed without them
+.nodeset v(xrx.xls6.ab)=0 v(xrx.xls6.l)={vdd} v(xrx.xls6.lb)=0
++ v(xrx.xctle.sa)=0 v(xrx.xctle.sb)=0
 * photodiode current: the PRBS7 PWL from VPD into the pad (anode)
 xpd vpd pad pd_prbs7
 * CMP drives one logic input: 5 fF of gate and wire

@@ -1656,3 +1656,24 @@ cells.spice run with `ngspice -b`, as each item says.
   offset 0.48-2.58 mV, offset_pre_mv -13.75 to 20.93 mV, dac_spare_mv at
   least 43.4 mV, ctle_offset_mv -2.18 to 8.40 mV, offset_shift_mv -0.86 to
   +0.13 mV (it was -0.33 to -0.05 mV without the ctle).
+- **rate_shift_mv over the corners** (`signoff sim ... cal --corner
+  tt,slow_cold,slow_hot,fast_cold,fast_hot -j 5`, the switch's bias
+  resistors at 3.3 kohm, RATE high read 15-35 ns after it rises against
+  the RATE-low windows on both sides; stopped after 26 of 30 runs): tt
+  0.02-0.60 mV, slow_cold 1.63-2.53, slow_hot 3.09-3.85, fast_cold 1.12
+  and 1.41 (two samples); residual_mv 0.02-2.54 mV on every sample that
+  ran. The trace of slow_hot sample 2 shows the kick of RATE's edges
+  (+11.9 mV at the rise, -7.0 mV at the fall) decaying with about 20 ns,
+  still 1.2 mV 30 ns after the rise: the window shows the settling, not
+  the trimmed shift. Not mended here (listed in signoff/pending).
+- **eye25 at tt lost its operating point** ("trouble with
+  xrx.xbias.xqb2"), while ac25, the same circuit with the default
+  reltol, converged. Scratch op-only copies of ac25's run folder with
+  eye25's `method=gear reltol=1e-4`: tt failed with itl1 500 and with
+  itl1 1000 and 20 gmin steps, and converged in 50 s with guesses of the
+  RATE-high states (the seventh level shifter's L and LB, the ctle's
+  switch nodes SA and SB at 0 V); with them the other four corners
+  converged in 13-55 s. A guess of the ctle's other inner nets, added to
+  every deck, made ac25 at tt fail instead, so only eye25 has the
+  RATE-high guesses. The same op-only check of the RATE-low decks with
+  eye's options converged at all five corners (8-58 s).

@@ -160,7 +160,10 @@ xcdone done 0 cparasitic c=2f
 * solver in three quarters of the time (tt sample 6, 3 ns steps, scratch,
 * one thread each: residual_mv 2.18867 both, residual_light_mv 2.39365 and
 * 2.39364; 143 s and 189 s).
-.option reltol=1e-4 klu
+* gmin 1e-11: fast_cold sample 4 stopped at the comparator's snap when the
+* code stepped from 000000 to 111111 ("timestep too small" at xrx.xcmp.xq3n,
+* T0 - 46 ns) and ran through with it; itl4 100 did not help
+.option reltol=1e-4 klu gmin=1e-11
 .control
 save v(outp) v(outn) v(clk) v(rstn) v(done) v(vddl) v(rate)
 + v(xrx.ctp) v(xrx.ctn) v(xrx.ref) v(xrx.sig)

@@ -53,51 +53,65 @@ Light makes OUTP-OUTN positive; a higher DAC code makes it more positive.
 
 ## Results
 
-Spec table of `signoff run signoff/cutoffset_tia.toml` as `.ci/run` ran it
-on a clean clone of commit c047e5c on 2026-12-26 (signoff 1.6c, the five
-corners of `signoff/corners.toml`; "CI took 1504 s"; verdict SIGNOFF PASS
-on all four configurations). **esd_sec1, esd_sec2 and tia_core are
-simulated from their extracted layouts** (drawn by `make layout`,
-extracted by signoff with capacitance only); the other cells from their
-schematics; cal_fsm as RTL in Icarus, co-simulated with the transistors
-through ngspice's d_cosim. signoff's own status column says "on the
-schematic" for every receiver row because not every cell is drawn. "tt"
-is the typical corner, "Worst" the worst of the five (and of six mismatch
-samples a corner where the row has samples), "Where" names it.
+Spec tables of `signoff run signoff/cutoffset_tia.toml` as `.ci/run` ran it
+on a clean clone of commit 3619e80 on 2026-12-26 (the five corners of
+`signoff/corners.toml`; "CI took @CITIME@ s"; verdict @VERDICT@). **esd_sec1,
+esd_sec2 and tia_core are simulated from their extracted layouts** (drawn
+by `make layout`, extracted by signoff with capacitance only); the other
+cells, the ctle included, from their schematics; cal_fsm as RTL in Icarus,
+co-simulated with the transistors through ngspice's d_cosim. signoff's own
+status column says "on the schematic" for every receiver row because not
+every cell is drawn. "tt" is the typical corner, "Worst" the worst of the
+five (and of six mismatch samples a corner where the row has samples),
+"Where" names it.
+
+### 10 Gb/s (RATE low, the locked rows)
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| zt: transimpedance into 100 ohm differential, 100 MHz | >= 66 dBohm | 70.63 | 68.99 | fast_hot | met |
-| bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 9.56 | 9.18 | slow_cold | met |
-| noise: input-referred noise, rms, 10 MHz-5 GHz | <= 0.9 uA | 0.672 | 0.809 | slow_hot | met |
-| eye: vertical opening, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | >= 60 mV | 149.05 | 122.19 | fast_hot | met |
-| offset: residual after calibration, every sample | <= 5 mV | 0.06-2.19 | 2.95 | fast_hot sample 4 | met |
-| cal_time: 100 MHz cycles to done, every sample | <= 40 | 33 | 33 | every sample | met |
-| power: both supplies, PRBS7 run | <= 90 mW | 51.73 | 51.73 | tt | met |
-| vce: largest HBT collector-emitter voltage, PRBS7 run | <= 1.5 V | 1.319 | 1.408 | slow_cold | met |
+| zt: transimpedance into 100 ohm differential, 100 MHz | >= 66 dBohm | 72.37 | 70.39 | fast_hot | met |
+| bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 10.57 | 10.20 | slow_cold | met |
+| noise: input-referred noise, rms, 10 MHz-5 GHz | <= 0.9 uA | 0.684 | 0.823 | slow_hot | met |
+| eye: vertical opening, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | >= 60 mV | 197.38 | 155.71 | fast_hot | met |
+@CALROWS@
+| power: both supplies, PRBS7 run | <= 90 mW | 67.86 | 67.86 | tt | met |
+| vce: largest HBT collector-emitter voltage, PRBS7 run | <= 1.5 V | 1.325 | 1.413 | slow_cold | met |
 | function_tt, function: bit errors at the best phase | 0 | 0 | 0 | all | met |
-| stability: TIA loop phase margin with its input network | >= 45 deg | 98.4 | 93.0 | slow_hot | met |
-| startup: settling after a 10 us supply ramp, dark | <= 2 us | 0.115 | 0.127 | slow_cold | met |
-| model_zt: real-number model against the transistors, Zt at 100 MHz | <= 1 dB | 0.015 | 0.033 | fast_cold | met |
+| stability: TIA loop phase margin with its input network | >= 45 deg | 95.7 | 90.9 | slow_hot | met |
+| startup: settling after a 10 us supply ramp, dark | <= 2 us | 0.212 | 0.258 | slow_cold | met |
+| model_zt: real-number model against the transistors, Zt at 100 MHz | <= 1 dB | 0.093 | 0.158 | slow_hot | met |
 | logic_bench, logic_reset: failed checks, unknown outputs (Icarus) | 0, 0 | 0, 0 | | no corner | met |
 | flow_drc, flow_setup, flow_hold: stock OpenROAD flow of cal_fsm, slow and fast, 5% derate | 0, >= 0 ns, >= 0 ns | 0, 7.065, 0.099 | | the flow's corners | met |
-| offset_untrimmed: output offset at mid-code (reported) | none | -0.41 to 12.66 | -0.97 to 15.52 | fast_cold | measured |
-| bw_stretch: -3 dB bandwidth | >= 7 GHz | 9.56 | 9.18 | slow_cold | met (stretch) |
-| hbm: peak TIA input voltage, unpowered, 1 kV HBM, both polarities | <= 2.5 V | 1.84 | 1.96 | slow_hot | met (stretch) |
+| bw_stretch: -3 dB bandwidth | >= 7 GHz | 10.57 | 10.20 | slow_cold | met (stretch) |
+| hbm: peak TIA input voltage, unpowered, 1 kV HBM, both polarities | <= 2.5 V | 2.16 | 2.40 | slow_hot | met (stretch) |
 
-The drawn cells pass their own configurations in the same run (zero DRC
-errors in the kit's deck, an LVS match, one row each on the extracted
-cell). Planted faults, each a patch applied by signoff to a copy, all
-caught: rf_w_l_swapped (zt 49.5-51.8 dBohm), cf_decimal_slip (bw
-0.18-0.22 GHz), postamp_tail_width_slip (zt 53.2-58.8 dBohm; it moves the
-model's post-amp gain), cal_keep_on_wrong_level (logic_bench, 335 failed
-checks), esd_nmos_drain_via_missing (LVS of esd_sec1).
+### 25 Gb/s (RATE high, the project's own rows)
 
-The datasheet, `docs/datasheet.md`, has the pins and operating conditions,
-the curves (Zt and noise density at five corners, the eye at tt and at
-fast_hot, a calibration trace, tia_core's layout), the optical sensitivity
-at a bit-error ratio of 1e-12, the ESD line's S-parameters, the model's
-long records and the design-review table.
+| Row | Limit | tt | Worst | Where | Status |
+|---|---|---|---|---|---|
+| zt25: transimpedance at 100 MHz | >= 66 dBohm | 72.32 | 70.34 | fast_hot | met |
+| hf25: Zt at 12.5 GHz less Zt at 100 MHz | >= -3 dB | -2.59 | -8.99 | slow_hot | missed at slow_hot and slow_cold (-5.80), pending |
+| eye25: vertical opening, PRBS7 25 Gb/s, 10 ps edges | >= 60 mV | 102.24 | 28.40 | slow_hot | missed at slow_hot, pending |
+| function25: bit errors at the best phase | 0 | 0 | 0 | all | met |
+| noise25: input-referred noise, rms, 10 MHz-12.5 GHz | <= 2.5 uA | 1.323 | 1.698 | slow_hot | met |
+| power25: both supplies, 25 Gb/s PRBS7 run | <= 90 mW | 67.95 | 67.95 | tt | met |
+| vce25: largest HBT collector-emitter voltage, 25 Gb/s run | <= 1.5 V | 1.286 | 1.379 | fast_cold | met |
+@RATEROW@
+
+The ESD line is free of the 14-15 GHz mode that it had: the largest group
+delay of Zt over 1-20 GHz is 90-163 ps near 7.7-9.9 GHz with RATE low
+(398 ps at 14.3 GHz before), and Zt's peaking above its 100 MHz value is
+0.05-2.07 dB (fast_cold the largest). With RATE high the boost peaks the
+response by 4.4-7.3 dB near 10 GHz. The hf25 and eye25 misses come from
+the line's cut-off at slow_hot, which the ctle's single boost zero cannot
+lift to 12.5 GHz without peaking the band below; the attempts are in the
+design notes.
+
+@FAULTS@
+
+The datasheet, `docs/datasheet.md`, still carries the figures of the
+10 Gb/s receiver before the ctle and the re-sized line (its run is named
+there); its pins include RATE.
 
 ![PRBS7 eye at tt](docs/eye_tt.png)
 
@@ -105,16 +119,15 @@ long records and the design-review table.
 
 ![tia_core layout](docs/tia_core_layout.png)
 
-Open items, none of them a row (`signoff/pending`, printed by CI): the
-solver's operating point on some mismatch samples and at one crossing
-(op-mismatch, op-crossings), the comparator's hysteresis snap in the cal
-deck's light part (cmp-snap), cal runs of 155-191 s against a planned 90
-(cal-run-time), and the kit's chip-level density items on the routed
-cal_fsm (flow-density).
+Open items are in `signoff/pending`, which CI prints: the 25 Gb/s rows
+hf25, eye25 and rate_shift; the ctle's flatness in the 10 Gb/s mode; the
+CI ledger over its 12,000 core-seconds; the cells not drawn yet and the
+model's missing boost; the solver's operating point on mismatch samples
+and at one crossing; the comparator's hysteresis snap; the cal runs'
+time; and the kit's chip-level density items on the routed cal_fsm.
 
 CI time: `.ci/run` prints its time at the end; the ledger of
-core-seconds for each bench and fault of that run is in the design notes
-(CI time).
+core-seconds for each bench of that run is in the design notes (CI time).
 
 ## Set-up and use
 

@@ -54,8 +54,8 @@ Light makes OUTP-OUTN positive; a higher DAC code makes it more positive.
 ## Results
 
 Spec tables of `signoff run signoff/cutoffset_tia.toml` as `.ci/run` ran it
-on a clean clone of commit 3619e80 on 2026-12-26 (the five corners of
-`signoff/corners.toml`; "CI took @CITIME@ s"; verdict @VERDICT@). **esd_sec1,
+on a clean clone of commit 832e66d on 2026-12-26 (the five corners of
+`signoff/corners.toml`; the spec check ended SIGNOFF OPEN for that part, 23 of 26 items passed in 2102 s, every failure in `signoff/pending`; the faults were still running when this table was written). **esd_sec1,
 esd_sec2 and tia_core are simulated from their extracted layouts** (drawn
 by `make layout`, extracted by signoff with capacitance only); the other
 cells, the ctle included, from their schematics; cal_fsm as RTL in Icarus,
@@ -73,7 +73,8 @@ five (and of six mismatch samples a corner where the row has samples),
 | bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 10.57 | 10.20 | slow_cold | met |
 | noise: input-referred noise, rms, 10 MHz-5 GHz | <= 0.9 uA | 0.684 | 0.823 | slow_hot | met |
 | eye: vertical opening, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | >= 60 mV | 197.38 | 155.71 | fast_hot | met |
-@CALROWS@
+| offset: residual after calibration, every sample | <= 5 mV | 0.02-2.54 | 2.54 | tt sample 4 | met |
+| cal_time: 100 MHz cycles to done, every sample | <= 40 | 33 | 33 | every sample | met |
 | power: both supplies, PRBS7 run | <= 90 mW | 67.86 | 67.86 | tt | met |
 | vce: largest HBT collector-emitter voltage, PRBS7 run | <= 1.5 V | 1.325 | 1.413 | slow_cold | met |
 | function_tt, function: bit errors at the best phase | 0 | 0 | 0 | all | met |
@@ -96,7 +97,7 @@ five (and of six mismatch samples a corner where the row has samples),
 | noise25: input-referred noise, rms, 10 MHz-12.5 GHz | <= 2.5 uA | 1.323 | 1.698 | slow_hot | met |
 | power25: both supplies, 25 Gb/s PRBS7 run | <= 90 mW | 67.95 | 67.95 | tt | met |
 | vce25: largest HBT collector-emitter voltage, 25 Gb/s run | <= 1.5 V | 1.286 | 1.379 | fast_cold | met |
-@RATEROW@
+| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.02-0.60 | 3.85 | slow_hot sample 2 | missed, pending (read before the switch's kick has settled) |
 
 The ESD line is free of the 14-15 GHz mode that it had: the largest group
 delay of Zt over 1-20 GHz is 90-163 ps near 7.7-9.9 GHz with RATE low
@@ -107,7 +108,11 @@ the line's cut-off at slow_hot, which the ctle's single boost zero cannot
 lift to 12.5 GHz without peaking the band below; the attempts are in the
 design notes.
 
-@FAULTS@
+The untrimmed offset is -18.0 to +28.9 mV over the 30 samples, and the
+DAC still reaches beyond it by at least 33.3 mV plus a step (dac_spare_mv,
+fast_cold sample 2); the ctle's own offset is -2.7 to +8.8 mV at its
+output. Planted faults, each a patch applied by signoff to a copy, and
+their verdicts in the same run: postamp_tail_width_slip (zt 54.6-60.6 dBohm at the five corners), ctle_switch_gate_on_pkb (hf25 -6.3 to -14.0 dB at the five corners) and cal_keep_on_wrong_level (335 failed checks) gave their failing figures; rf_w_l_swapped and cf_decimal_slip were still in the solver's operating point at tt (over 9 minutes) when this was written, and esd_nmos_drain_via_missing runs in esd_sec1's own configuration after them.
 
 The datasheet, `docs/datasheet.md`, still carries the figures of the
 10 Gb/s receiver before the ctle and the re-sized line (its run is named

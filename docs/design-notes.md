@@ -1677,3 +1677,40 @@ cells.spice run with `ngspice -b`, as each item says.
   every deck, made ac25 at tt fail instead, so only eye25 has the
   RATE-high guesses. The same op-only check of the RATE-low decks with
   eye's options converged at all five corners (8-58 s).
+
+## CI time with the 25 Gb/s mode (design review DR20)
+
+Ledger of the clean-clone `.ci/run` of commit 832e66d (eight cores, empty
+HOME, `env -i`): seconds from each run folder's deck to its last file,
+runs sharing the eight cores, so a run is slower than alone.
+
+| part | runs | core-seconds | seconds a run |
+|---|---|---|---|
+| cal | 30 | 6739 | 197-258 |
+| eye | 5 | 3497 | 659-789 |
+| eye25 | 5 | 1838 | 327-443 |
+| startup | 5 | 924 | 175-204 |
+| hbm | 5 | 667 | 125-144 |
+| model | 5 | 547 | 38-208 |
+| ac25 | 5 | 330 | 16-114 |
+| noise25 | 5 | 326 | 18-112 |
+| noise | 5 | 301 | 15-135 |
+| ac | 5 | 299 | 16-130 |
+| loop | 5 | 71 | 4-26 |
+| flow | 1 | 67 | 67-67 |
+| logic | 1 | 8 | 8-8 |
+| receiver rows in all | 82 | 15615 | |
+
+The total is over the 12,000 core-seconds allowed (ci-ledger in
+`signoff/pending`), about 130 minutes on two cores for the receiver's
+rows alone. The clean-clone run of 3619e80 an hour earlier (the same
+decks but the cal deck's gmin) gave 14,170 with the same split, so the
+spread between two runs is about 10%. Paybacks: the one-period eye
+(warm-up and one measured period) took the 10 Gb/s eye from 3,838 to
+3,497 core-seconds although every run now carries the ctle, and eye25
+(1,838) is the addition it was meant to pay for; ac25 and noise25 (656)
+and the cal deck's longer RATE window (about 5%) have no payback yet.
+The ctle adds about 15% to every receiver deck (startup 706 to 924,
+hbm 434 to 667, cal 5,146 to 6,739). Candidates not yet tried: the
+startup deck to 13 us of the 16 (settle_us is 0.26 us at most), and a
+RATE window inside the cal runs' existing dark time instead of after it.

@@ -31,12 +31,12 @@ DR14 are the repairs found by the review of the first receiver.
 | DR15 | the ESD line is limited by bandwidth at slow_hot | the line sized for the Rin the TIA presents (`ac.rin_ohm`: 51.5, 62.0 and 75.6 ohm at fast_cold, tt and slow_hot) | ac and noise at five corners for each attempt, Rin printed; the extracted run | met: bw at slow_hot 9.19 GHz with the drawn cells extracted, 8.73 GHz on the schematic (5.5 required there) |
 | DR16 | CI time exceeds 30 minutes once the cal bench runs | the eye keeps its 1 ps maximum step (2 ps moved eye_mv by 1.54 mV at tt, over the 1 mV allowed); the co-simulated cal runs stop at DONE plus the light window, clock only over the search, KLU, 2 ns steps over the power-up; a ledger of core-seconds | the ledger in the design notes (CI time), from the clean-clone `.ci/run` of commit c047e5c | met: "CI took 1504 s" (25 min) on eight cores with the co-simulated cal bench (5146 core-seconds, 155-191 s a run, against the planned 90 s a run: cal-run-time in `signoff/pending`) |
 | DR17 | a trim made dark moves by about 2 mV in light | post-amp tail MT, an hv NMOS mirror of VBN (2500/1 um), in place of the rppd tail | `cal.offset_shift_mv` on every sample at every corner | fixed: -0.34 to -0.07 mV on all 30 samples (was up to 0.79 mV with the rppd tail) |
-| DR18 | the ESD line rings above the band (14-15 GHz mode, group delay 370-400 ps, 3.6 dB of peaking at fast_cold) | L1 0.7 nH and L2 1.6 nH, esd_sec1 30 NMOS + 22 PMOS pairs and esd_sec2 50 + 15 (201 and 271 fF on the schematic), chosen with a nodal model calibrated on the extracted receiver and three recorded attempts (design notes, ESD line for both rates) | `ac.peaking_db`, `ac.gd_max_ps` and `ac.gd_max_ghz` (largest group delay over 1-20 GHz) with RATE low, `ac25.peaking25_db`, `ac25.gd25_max_ps` with RATE high, at five corners | fixed: in the clean-clone CI run of 3619e80 the largest group delay over 1-20 GHz is 90-163 ps at 7.7-9.9 GHz with RATE low (was 370-400 ps at 14-15 GHz), Zt's peaking 0.05-2.07 dB (was up to 3.63 dB); with RATE high the boost peaks Zt by 4.4-7.3 dB near 10 GHz, the largest group delay 95-171 ps |
+| DR18 | the ESD line rings above the band (14-15 GHz mode, group delay 370-400 ps, 3.6 dB of peaking at fast_cold) | L1 0.7 nH and L2 1.6 nH, esd_sec1 30 NMOS + 22 PMOS pairs and esd_sec2 50 + 15 (201 and 271 fF on the schematic), chosen with a nodal model calibrated on the extracted receiver and three recorded attempts (design notes, ESD line for both rates) | `ac.peaking_db`, `ac.gd_max_ps` and `ac.gd_max_ghz` (largest group delay over 1-20 GHz) with RATE low, `ac25.peaking25_db`, `ac25.gd25_max_ps` with RATE high, at five corners | fixed: in the clean-clone CI run of 832e66d the largest group delay over 1-20 GHz is 90-163 ps at 7.7-9.9 GHz with RATE low (was 370-400 ps at 14-15 GHz), Zt's peaking 0.05-2.07 dB (was up to 3.63 dB); with RATE high the boost peaks Zt by 4.4-7.3 dB near 10 GHz, the largest group delay 95-171 ps |
 | DR19 | a fixed kit path in the cal deck | benches/cal.sp includes the kit's standard cells through $PDK_ROOT | the deck run by hand with plain ngspice and PDK_ROOT at a link to the kit elsewhere (design notes, 25 Gb/s benches, eye records and CI time) | fixed: the hand run printed done_cycles 33, residual_mv 1.035 and exited 0 (tt, no mismatch, before the ctle existed) |
-| DR20 | CI on two cores | both eyes over one warm-up and one measured PRBS7 period; the ledger of the clean-clone run | the ledger in the design notes (CI time), from the clean-clone `.ci/run` | open: about 14,100 core-seconds for the receiver's rows in the clean-clone run of 3619e80 (ci-ledger in `signoff/pending`); the one-period eye pays for eye25, nothing yet for the rest |
+| DR20 | CI on two cores | both eyes over one warm-up and one measured PRBS7 period; the ledger of the clean-clone run | the ledger in the design notes (CI time), from the clean-clone `.ci/run` | open: about 14,100 core-seconds for the receiver's rows in the clean-clone run of 832e66d (ci-ledger in `signoff/pending`); the one-period eye pays for eye25, nothing yet for the rest |
 | DR21 | the VCE list is written by hand | one list, benches/hbt_vce.inc, used by both eye decks; the ctle's pair and common-mode pair added with the cell | a scratch copy of the ac deck's run folder with CTN held at 2.0 V (design notes, The 25 Gb/s mode joined) | fixed: vce_max_v 1.706 V reported with the forced bias, 1.231 V without |
 | DR22 | smaller inductors fail the 10 Gb/s rows at slow_hot | the line chosen from ac and noise at five corners, slow_hot first; noise held through the section split, not the loop gain | ac, noise and hbm at five corners for each of three attempts (design notes, ESD line for both rates) | met for the 10 Gb/s rows: noise 0.823 uA at slow_hot with the ctle in (0.807 with the line alone), bw 10.20 GHz worst, hbm 2.40 V worst (stretch, met); hf25 missed at slow_hot and slow_cold (pending) |
 | DR23 | the ctle cannot hold the postamp's input window | the ctle's output common mode held equal to REF's level by a common-mode loop (REF is TIA_OUT low-passed, so it tracks VBE as before); VBCAS2 from 3.2 kohm instead of 4.5 kohm, because the postamp pair's VCB was already -0.29 V at slow_cold | `eye.pa_tail_min_v`, `eye.pa_vcb_min_v`, `eye.vce_max_v` and the same of eye25 at slow_cold and fast_hot; `ctle.ctle_ocm_v` against `ctle.ctle_icm_v` | partly fixed: with RATE low the post-amp pair's lowest VCB over the eye run is -0.175 V at slow_cold, with RATE high -0.224 V (eye25, slow_cold), under the plan's -0.2 V by the 25 Gb/s signal; the tail node stays at 0.257-0.279 V; the ctle's output common mode is within 0.44 mV of its input's |
-| DR24 | the DAC no longer covers the offset | the ctle's pair is 8 separate Nx=1 devices a side and has no followers | `cal.dac_spare_mv` and `cal.ctle_offset_mv` on six samples at five corners | @DR24@ |
+| DR24 | the DAC no longer covers the offset | the ctle's pair is 8 separate Nx=1 devices a side and has no followers | `cal.dac_spare_mv` and `cal.ctle_offset_mv` on six samples at five corners | met: in the clean-clone CI run of 832e66d the untrimmed offset is -18.0 to +28.9 mV, the ctle's own offset -2.7 to +8.8 mV at its output, and the DAC reaches beyond the offset by at least 33.3 mV plus a step on all 30 samples (fast_cold sample 2); residual 0.02-2.54 mV, done at 33 cycles |
 | DR25 | eye25 breaks the CI budget | both eyes over one warm-up and one measured period; the step picked by the 1 mV test (1 ps for both rates) | old and new 10 Gb/s records at tt and slow_hot (149.046 and 141.224 mV both ways); the ledger | fixed: the records agree to the printed digit; the ledger below DR20 |
 | DR26 | three fifth-stage cells fail before they are drawn | not built yet (the fifth stage) | each cell's own row and DRC in its analog configuration | open: the fifth stage (every cell drawn) is not built |

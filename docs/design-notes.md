@@ -1714,3 +1714,16 @@ The ctle adds about 15% to every receiver deck (startup 706 to 924,
 hbm 434 to 667, cal 5,146 to 6,739). Candidates not yet tried: the
 startup deck to 13 us of the 16 (settle_us is 0.26 us at most), and a
 RATE window inside the cal runs' existing dark time instead of after it.
+- **The circuit faults rf_w_l_swapped and cf_decimal_slip stalled in the
+  solver's operating point** in the clean-clone run of 832e66d (the ac
+  deck at tt and slow_cold, over 9 minutes each), while the nominal
+  receiver converged at every corner. Scratch op-only copies of the
+  stalled run folders: cf_decimal_slip at tt converged in 10 s with the
+  comparator's latch guessed symmetrically (O3P and O3N both at
+  VDD - 0.17 V) and in 18 s with no latch guess; rf_w_l_swapped at
+  slow_cold did not converge in 200 s with the symmetric guess. The
+  nominal ac deck converged with the symmetric guess at all five corners
+  (10-49 s), and the RATE-high deck with eye25's options at tt, slow_hot
+  and fast_cold (37-70 s). Kept: the symmetric guess. Not run: a whole
+  clean-clone CI run with it, and the faulted decks at the other corners;
+  rf_w_l_swapped at slow_cold stays open.

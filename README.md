@@ -55,7 +55,10 @@ Light makes OUTP-OUTN positive; a higher DAC code makes it more positive.
 
 Spec tables of `signoff run signoff/cutoffset_tia.toml` as `.ci/run` ran it
 on a clean clone of commit 832e66d on 2026-12-26 (the five corners of
-`signoff/corners.toml`; the spec check ended SIGNOFF OPEN for that part, 23 of 26 items passed in 2102 s, every failure in `signoff/pending`; the faults were still running when this table was written). **esd_sec1,
+`signoff/corners.toml`; the spec check ended SIGNOFF OPEN for that part, 23 of 26 items passed in 2102 s, every failure in `signoff/pending`; the faults were still running when this table was written). The head
+after that run changes only the starting guess of the comparator's latch
+(design notes, The 25 Gb/s mode joined), checked by scratch operating
+points and not by a whole CI run. **esd_sec1,
 esd_sec2 and tia_core are simulated from their extracted layouts** (drawn
 by `make layout`, extracted by signoff with capacitance only); the other
 cells, the ctle included, from their schematics; cal_fsm as RTL in Icarus,

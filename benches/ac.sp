@@ -26,6 +26,8 @@ ipd vpd pad dc 25u ac 1
 * CMP drives one logic input: 5 fF of gate and wire
 ccmp cmp 0 5f
 xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
+* KLU as the linear solver (design notes, CI time with the 25 Gb/s mode)
+.option klu
 .control
 op
 ac dec 100 1e7 3e10

@@ -19,6 +19,8 @@ ipd vpd pad dc 25u ac 1
 ccmp cmp 0 5f
 * DAC code 100000 (mid-scale); RATE high
 xrx pad outp outn cmp vddl 0 0 0 0 0 vddl iref vdd vddl 0 rx_top
+* KLU as the linear solver (design notes, CI time with the 25 Gb/s mode)
+.option klu
 .control
 op
 ac dec 100 1e7 3e10

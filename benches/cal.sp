@@ -24,7 +24,7 @@
 *   +380 to +415 ns  RATE high (25 Gb/s): rate_shift_mv from +395 to +415 ns,
 *                    against RATE low at +355 to +375 and +435 to +455 ns
 *   +460 ns          25 uA DC through the photodiode model
-*   +900 to +950 ns  residual_light_mv; the run ends at +950 ns
+*   +940 to +990 ns  residual_light_mv; the run ends at +990 ns
 * Figures:
 *   offset_pre_mv      mean of OUTP-OUTN at code 100000, before the search
 *   dac_low_mv, dac_high_mv   the same at codes 000000 and 111111

@@ -15,7 +15,12 @@ xpd vpd pad pd_prbs7
 ccmp cmp 0 5f
 * DAC code 100000 (mid-scale) at VDDL levels; RATE low (10 Gb/s)
 xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
-.option method=gear reltol=1e-4
+* KLU as the linear solver: the same figures as ngspice's default (Sparse)
+* in less than half the time (scratch copies of this deck's tt and slow_hot
+* runs: eye_mv 197.376 and 164.747, power_mw and vce_max_v the same to the
+* printed digits; 496 s against 1145 s and 456 s against 1265 s; design
+* notes, CI time with the 25 Gb/s mode)
+.option method=gear reltol=1e-4 klu
 .control
 save v(outp) v(outn) vdd#branch vddl#branch v(vdd) v(vddl)
 let hbt_pass = 0

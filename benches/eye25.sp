@@ -19,7 +19,9 @@ xpd vpd pad pd_prbs7
 ccmp cmp 0 5f
 * DAC code 100000 (mid-scale) at VDDL levels; RATE high (25 Gb/s)
 xrx pad outp outn cmp vddl 0 0 0 0 0 vddl iref vdd vddl 0 rx_top
-.option method=gear reltol=1e-4
+* KLU as the linear solver, as the 10 Gb/s eye deck (design notes, CI time
+* with the 25 Gb/s mode)
+.option method=gear reltol=1e-4 klu
 .control
 save v(outp) v(outn) vdd#branch vddl#branch v(vdd) v(vddl)
 let hbt_pass = 0

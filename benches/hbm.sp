@@ -23,7 +23,9 @@
 
 .include spice/rx_top.spice
 .param vhbm=1000
-.option method=gear reltol=1e-4
+* KLU as the linear solver, as the eye decks (design notes, CI time with the
+* 25 Gb/s mode)
+.option method=gear reltol=1e-4 klu
 
 chbm HBM 0 100p ic={vhbm}
 rhbm HBM H1 1.5k

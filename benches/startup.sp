@@ -1,8 +1,11 @@
 * startup: supplies from 0 to full in 10 us, laser dark, DAC code held at
 * the calibration's reset code 100000. settle_us: time after the ramp until
 * the supply current (both supplies) stays within 5% and OUTP-OUTN within
-* 2 mV of their final values (the mean of the last 0.5 us of a 16 us run)
-* (the architecture, Measurements).
+* 2 mV of their final values (the mean of the last 0.5 us of a 13 us run)
+* (the architecture, Measurements). The run was 16 us; settle_us is at most
+* 0.26 us (clean-clone run of 832e66d), so 3 us after the ramp leave the
+* final window more than 2 us past the last settling (design notes, CI time
+* with the 25 Gb/s mode).
 .include spice/rx_top.spice
 vdd vdd 0 pwl(0 0 10u {vdd})
 vddl vddl 0 pwl(0 0 10u {vddl})
@@ -18,14 +21,16 @@ xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
 * trapezoidal integration with reltol 1e-4, as the cmp and cal decks: with
 * gear the comparator's hysteresis snap just after the ramp stopped the run
 * at slow_cold on the schematic cells (docs/design-notes.md, Comparator)
-.option reltol=1e-4
+* KLU as the linear solver, as the eye and cal decks (design notes, CI time
+* with the 25 Gb/s mode)
+.option reltol=1e-4 klu
 .control
 save v(outp) v(outn) vdd#branch vddl#branch
-tran 1n 16u 0 2n uic
+tran 1n 13u 0 2n uic
 let idd = -(vdd#branch + vddl#branch)
 let vd = v(outp) - v(outn)
-meas tran ifin avg idd from=15.5u to=16u
-meas tran vdfin avg vd from=15.5u to=16u
+meas tran ifin avg idd from=12.5u to=13u
+meas tran vdfin avg vd from=12.5u to=13u
 let bad = (abs(idd - ifin) gt 0.05*abs(ifin)) + (abs(vd - vdfin) gt 2m)
 let tb = time * (bad gt 0)
 let tlast = vecmax(tb)
@@ -34,7 +39,7 @@ let ima = ifin*1e3
 let vdm = vdfin*1e3
 * a run that stops early has no final values: it prints its stop instead
 let tend = time[length(time)-1]
-if tend < 15.99u
+if tend < 12.99u
   let stopus = tend*1e6
   echo "startup_stop_us = $&stopus"
 else

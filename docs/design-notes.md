@@ -1727,3 +1727,74 @@ RATE window inside the cal runs' existing dark time instead of after it.
   and fast_cold (37-70 s). Kept: the symmetric guess. Not run: a whole
   clean-clone CI run with it, and the faulted decks at the other corners;
   rf_w_l_swapped at slow_cold stays open.
+
+### Paybacks after the run of 832e66d (DR20)
+
+Figures from `signoff sim signoff/cutoffset_tia.toml BENCH --corner C
+--out build/runs/NAME` (esd_sec1, esd_sec2 and tia_core extracted, the
+other cells schematic) or from `ngspice -b` on scratch copies of such run
+folders, with six to nine runs on the eight cores, so seconds are one
+thread's under about the load of CI.
+
+- **KLU as the linear solver** in eye, eye25, hbm, startup, ac, ac25 and
+  the model bench's receiver deck (the cal deck had it already). Scratch
+  copies of the eye deck's tt and slow_hot run folders: eye_mv 197.376
+  and 164.747, bit_errors 0, power_mw and vce_max_v the same to the
+  printed digit with either solver; 496 s against 1145 s at tt and 456 s
+  against 1265 s at slow_hot (Sparse, ngspice's default). With KLU at five
+  corners: eye 493-525 s a run (eye_mv 217.72, 199.93, 155.71 at
+  slow_cold, fast_cold, fast_hot), eye25 199-239 s (eye_mv 102.24, 67.56,
+  28.40, 125.41, 103.88 at tt, slow_cold, slow_hot, fast_cold, fast_hot,
+  as in the run of 832e66d), hbm 90-104 s (vin_peak_v 1.98-2.40 V), ac
+  33-54 s and ac25 35-54 s (zt_dbohm 72.369 at tt and 70.39 at fast_hot,
+  zt25_rel_db -2.59 at tt and -8.99 at slow_hot, as before). noise and
+  noise25 keep Sparse: ngspice stops a noise analysis under KLU ("Noise
+  simulation is not (yet) supported with 'option KLU'").
+- **The startup run is 13 us** (16 before): settle_us 0.212, 0.258,
+  0.224, 0.177, 0.159 us (tt, slow_cold, slow_hot, fast_cold, fast_hot),
+  the figures of the 16 us run, with KLU.
+- **The faulted ac decks with KLU** (scratch copies of the faulted run
+  folders of an earlier clean-clone run, same cells, with this ac deck):
+  cf_decimal_slip converged at all five corners in 12-42 s (bw_ghz
+  0.19-0.23, caught), postamp_tail_width_slip in 9-34 s (zt_dbohm
+  54.6-60.6, caught), rf_w_l_swapped at four corners in 10-33 s (zt_dbohm
+  50.9-53.8) while at tt the operating point failed in 59 s (NaN in every
+  node; with Sparse the same deck stalled for over 9 minutes). Op-only
+  copies of that tt deck converged (TIA_OUT 1.148 V) with the receiver's
+  guesses of TIA_OUT, REF and SIG at 0.9 V instead of 1.13 V, or with no
+  guesses inside the receiver, and failed with noopiter. Not adopted here:
+  benches/guess_xrx.inc is shared by every deck that solves an operating
+  point, and a change needs them all re-run at five corners; the fault
+  stays listed in `signoff/pending`.
+- **Tried and not kept:**
+  1. The cal deck's T0 from 5 us to 3 us (the same 2 us ramps): at tt,
+     no mismatch, 31,521 iterations against 34,540 (9% fewer), the same
+     figures within 0.012 mV (offset_pre_mv 0.0355 against 0.0475,
+     residual_mv 1.97724 against 1.97873, rate_shift_mv 0.2335 against
+     0.2331); ramps of 1 us and T0 at 2.5 us took 32,101. Over five
+     corners and six samples, tt sample 5 stopped at the comparator's
+     snap ("timestep too small" at xrx.xcmp.xq3n, T0 - 11 ns, the code's
+     step back to 100000), the other 29 ran (residual_mv 0.02-2.54,
+     done_cycles 33). Reverted: T0 stays at 5 us.
+  2. The startup deck at a 10 ns maximum step: fast_cold stopped at the
+     comparator's snap at 10.28 us; the other corners gave settle_us
+     within 0.007 us of the 2 ns runs. Reverted.
+  3. The cal deck's clock with no breakpoints (a tanh of a sine, the same
+     100 ps edges) or with 300 ps edges, to T0 + 100 ns: 15,728 and 15,190
+     iterations against 14,401. About 40 time points a clock edge come from
+     the kit buffer's own edge at XSPICE's trtol of 1, not from the
+     source's breakpoints.
+  4. XSPICE's trtol at 2 and 3 (`set xtrtol` in .spiceinit; an `option
+     trtol` in the deck is overridden): 12,848 and 12,044 iterations to
+     T0 + 100 ns against 14,401. Not adopted: it is a setting of every
+     simulation (signoff's [spice] init) and moves the steps at the
+     comparator's snap, where trtol 7 stopped runs before (Co-simulated
+     calibration).
+- **Where the time goes.** A cal run at tt (T0 3 us form, iterations):
+  power-up 20%, the bench's code sequence 14%, the search 52%, the RATE
+  window 6%, the light 8%; device loading is 80% of a run. Scratch decks of
+  200 devices: 5.8 us an iteration for an hv NMOS (PSP103) and 2.4 us for
+  an npn13G2. The receiver holds 532 MOSFETs, 234 of them in the
+  extracted ESD sections (one a drawn finger) and 70 in extracted
+  tia_core, and 355 HBTs, 322 of them in the comparator: the line's
+  clamp devices cost about a third of every receiver deck's time.

@@ -54,11 +54,11 @@ Light makes OUTP-OUTN positive; a higher DAC code makes it more positive.
 ## Results
 
 Spec tables of `signoff run signoff/cutoffset_tia.toml` as `.ci/run` ran it
-on a clean clone of commit 832e66d on 2026-12-26 (the five corners of
-`signoff/corners.toml`; the spec check ended SIGNOFF OPEN for that part, 23 of 26 items passed in 2102 s, every failure in `signoff/pending`; the faults were still running when this table was written). The head
-after that run changes only the starting guess of the comparator's latch
-(design notes, The 25 Gb/s mode joined), checked by scratch operating
-points and not by a whole CI run. **esd_sec1,
+on a clean clone of commit 6f85417 on 2026-12-26 (the five corners of
+`signoff/corners.toml`; that run ended SIGNOFF OPEN, the spec check 23 of
+26 items in 1544 s and the faults 3 of 5 caught, every failure in
+`signoff/pending`; the three drawn cells' configurations SIGNOFF PASS;
+"CI took 1761 s" on eight cores). **esd_sec1,
 esd_sec2 and tia_core are simulated from their extracted layouts** (drawn
 by `make layout`, extracted by signoff with capacitance only); the other
 cells, the ctle included, from their schematics; cal_fsm as RTL in Icarus,
@@ -115,7 +115,15 @@ The untrimmed offset is -18.0 to +28.9 mV over the 30 samples, and the
 DAC still reaches beyond it by at least 33.3 mV plus a step (dac_spare_mv,
 fast_cold sample 2); the ctle's own offset is -2.7 to +8.8 mV at its
 output. Planted faults, each a patch applied by signoff to a copy, and
-their verdicts in the same run: postamp_tail_width_slip (zt 54.6-60.6 dBohm at the five corners), ctle_switch_gate_on_pkb (hf25 -6.3 to -14.0 dB at the five corners) and cal_keep_on_wrong_level (335 failed checks) gave their failing figures; rf_w_l_swapped and cf_decimal_slip were still in the solver's operating point at tt (over 9 minutes) when this was written, and esd_nmos_drain_via_missing runs in esd_sec1's own configuration after them.
+their verdicts in the same run: postamp_tail_width_slip (zt 54.65-60.63
+dBohm at the five corners), cf_decimal_slip (bw 0.19-0.23 GHz) and
+cal_keep_on_wrong_level (335 failed checks) were caught;
+ctle_switch_gate_on_pkb took hf25 to -6.28 to -13.98 dB at the five
+corners (-8.49 at tt) but cannot be counted while hf25 fails unfaulted;
+rf_w_l_swapped missed zt at four corners (50.92-53.76 dBohm) and found no
+operating point at tt, so it is not counted as caught (both listed in
+`signoff/pending`); esd_nmos_drain_via_missing was caught in esd_sec1's
+own configuration.
 
 The datasheet, `docs/datasheet.md`, still carries the figures of the
 10 Gb/s receiver before the ctle and the re-sized line (its run is named
@@ -128,14 +136,16 @@ there); its pins include RATE.
 ![tia_core layout](docs/tia_core_layout.png)
 
 Open items are in `signoff/pending`, which CI prints: the 25 Gb/s rows
-hf25, eye25 and rate_shift; the ctle's flatness in the 10 Gb/s mode; the
-CI ledger over its 12,000 core-seconds; the cells not drawn yet and the
+hf25, eye25 and rate_shift; the ctle's flatness in the 10 Gb/s mode; the cells not drawn yet and the
 model's missing boost; the solver's operating point on mismatch samples
 and at one crossing; the comparator's hysteresis snap; the cal runs'
 time; and the kit's chip-level density items on the routed cal_fsm.
 
 CI time: `.ci/run` prints its time at the end; the ledger of
-core-seconds for each bench of that run is in the design notes (CI time).
+core-seconds for each bench of that run is in the design notes (CI time
+with the 25 Gb/s mode): 11,903 core-seconds for the receiver's rows in the
+run above, against the 12,000 allowed, about 110 minutes estimated for the
+whole `.ci/run` on two cores.
 
 ## Set-up and use
 

@@ -1798,3 +1798,36 @@ thread's under about the load of CI.
   extracted ESD sections (one a drawn finger) and 70 in extracted
   tia_core, and 355 HBTs, 322 of them in the comparator: the line's
   clamp devices cost about a third of every receiver deck's time.
+- **Ledger of the clean-clone `.ci/run` of commit 6f85417** (eight cores,
+  empty HOME, `env -i`; "CI took 1761 s", exit 0; the spec check 1544 s,
+  the faults check 116 s): seconds from each run folder's deck to its last
+  file, runs sharing the eight cores.
+
+  | part | runs | core-seconds | seconds a run | run of 832e66d |
+  |---|---|---|---|---|
+  | cal | 30 | 6447 | 186-263 | 6739 |
+  | eye (KLU) | 5 | 2700 | 496-574 | 3497 |
+  | eye25 (KLU) | 5 | 828 | 142-183 | 1838 |
+  | startup (KLU, 13 us) | 5 | 470 | 86-98 | 924 |
+  | noise | 5 | 354 | 21-115 | 301 |
+  | hbm (KLU) | 5 | 334 | 62-71 | 667 |
+  | model (receiver deck with KLU) | 5 | 242 | 26-64 | 547 |
+  | noise25 | 5 | 207 | 11-64 | 326 |
+  | ac (KLU) | 5 | 128 | 11-42 | 299 |
+  | ac25 (KLU) | 5 | 75 | 6-23 | 330 |
+  | flow | 1 | 56 | 56 | 67 |
+  | loop | 5 | 55 | 3-20 | 71 |
+  | logic | 1 | 8 | 8 | 8 |
+  | receiver rows in all | 82 | 11903 | | 15615 |
+
+  The total is under the 12,000 of DR20, by 97 core-seconds: two clean-clone
+  runs of the same decks have differed by about 10% (3619e80 and 832e66d
+  above), so the margin is inside that spread. The paybacks are KLU (about
+  3,700 core-seconds over eye, eye25, hbm, startup, ac, ac25 and the model)
+  and the shorter startup run; the cal deck, unchanged, is now 54% of the
+  total. On two cores the receiver's rows would take about 100 minutes
+  (11,903 / 2 s), and the build, `make test` (163 tests in about 55 s),
+  the faults and the three drawn cells' configurations add about 10, so the
+  whole `.ci/run` is estimated at 110 minutes of the 120: an estimate from
+  this run, not a two-core run. The faults check fell from 1757 s to 116 s
+  of wall time, since no faulted deck stalls in the solver any more.

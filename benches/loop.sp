@@ -17,7 +17,7 @@ vprobe tout fb dc 0 ac 1
 iprobe 0 tout dc 0 ac 0
 xlpf tout ref sig 0 ref_lpf
 xrate 0 pk pkb vddl vdd 0 lvl_shift
-xctle ref sig ctp ctn pk vdd 0 vbn vbcas2 ctle
+xctle ref sig ctp ctn pk pkb vdd 0 vbn vbcas2 ctle
 xpa ctp ctn outp outn vdd 0 vbn vbcas2 postamp
 xw_tout tout 0 cparasitic c=10f
 xw_ctp ctp 0 cparasitic c=10f

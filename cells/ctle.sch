@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ctle: switchable continuous-time equalizer between ref_lpf and postamp. An npn13G2 pair (8 separate Nx=1 devices a side,
-DR24) with split hv NMOS tails and R_S between the emitters; C_S bridges R_S through MSW, which PK closes (RATE high); its source and drain sit at VSS in both modes.
+DR24) with split hv NMOS tails and R_S between the emitters; C_S bridges R_S through MSW, which PK closes (RATE high).
 Both modes share the DC path, so a trim made dark holds when RATE changes. INP high makes OUTN fall (INP to OUTP non-inverting).
 Loads: R_L from TOP, a node that MPS drives; the common-mode loop (QE1, QE2, MPD, MPO) sets TOP so that the output
 common mode (OCM, sensed by ROP and RON) equals REF's level (ICM, sensed by RIP and RIN from INP alone), which is TIA_OUT's level
@@ -16,6 +16,7 @@ C {iopin.sym} 0 -300 0 0 {name=p2 lab=INN}
 C {iopin.sym} 0 -270 0 0 {name=p3 lab=OUTP}
 C {iopin.sym} 0 -240 0 0 {name=p4 lab=OUTN}
 C {iopin.sym} 0 -210 0 0 {name=p5 lab=PK}
+C {iopin.sym} 0 -180 0 0 {name=p6 lab=PKB}
 C {iopin.sym} 0 -150 0 0 {name=p7 lab=VDD}
 C {iopin.sym} 0 -120 0 0 {name=p8 lab=VSS}
 C {iopin.sym} 0 -90 0 0 {name=p9 lab=VBN}
@@ -61,13 +62,12 @@ C {lab_pin.sym} 2220 100 0 0 {name=l26 lab=VSS}
 T {switch 200/0.45: wider ones raised the boost at 12.5 GHz but added off-state capacitance that lifts the flat mode} 2160 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2500 100 0 0 {name=RBA w=0.5e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 70 0 0 {name=l27 lab=SA}
-C {lab_pin.sym} 2500 130 0 0 {name=l28 lab=VSS}
-T {3.3 kohm to VSS: holds SA and SB at 0 V in both modes, so RATE's edges do not swing them. Held at PKB (VDD with the switch off)
-they swung by VDD through C_S into the pair's emitters at each edge and the trimmed output moved by up to 3.9 mV for some 100 ns
-(rate_shift at slow_hot); at 0 V the off switch's junctions add a little capacitance (bw +0.05 GHz in the flat mode)} 2460 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2500 130 0 0 {name=l28 lab=PKB}
+T {3.3 kohm: holds SA and SB at PKB, so at VDD with the switch off (junctions reverse biased, less off-state capacitance) and at 0 V with it on;
+with 21 kohm, C_S recharged through it for 39 ns after RATE changed and the trimmed output moved by up to 1.1 mV meanwhile} 2460 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2800 100 0 0 {name=RBB w=0.5e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 70 0 0 {name=l29 lab=SB}
-C {lab_pin.sym} 2800 130 0 0 {name=l30 lab=VSS}
+C {lab_pin.sym} 2800 130 0 0 {name=l30 lab=PKB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 500 0 0 {name=MBT l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 470 0 0 {name=l31 lab=PB}
 C {lab_pin.sym} 80 500 0 0 {name=l32 lab=VBN}

@@ -40,7 +40,7 @@ xlpf TIA_OUT REF SIG VSS ref_lpf
 * TIA_OUT falls with light and drives the inverting input (SIG on INN) of the
 * ctle, which is non-inverting from INP to OUTP like the post-amp, so light
 * makes OUTP-OUTN positive (design review DR3). PK closes the ctle's boost.
-xctle REF SIG CTP CTN PK VDD VSS VBN VBCAS2 ctle
+xctle REF SIG CTP CTN PK PKB VDD VSS VBN VBCAS2 ctle
 xpa CTP CTN OUTP OUTN VDD VSS VBN VBCAS2 postamp
 
 * Offset DAC behind six level shifters: Dk high sinks bit k from OUTN.
@@ -50,8 +50,6 @@ xls3 D3 DH3 DB3 VDDL VDD VSS lvl_shift
 xls2 D2 DH2 DB2 VDDL VDD VSS lvl_shift
 xls1 D1 DH1 DB1 VDDL VDD VSS lvl_shift
 xls0 D0 DH0 DB0 VDDL VDD VSS lvl_shift
-* RATE's level shifter: PK drives the ctle's switch; its complement PKB has
-* no load (the switch's source and drain sit at VSS in both modes)
 xls6 RATE PK PKB VDDL VDD VSS lvl_shift
 xdac DH5 DH4 DH3 DH2 DH1 DH0 DB5 DB4 DB3 DB2 DB1 DB0 OUTP OUTN VSS VBN offset_dac
 xcmp OUTP OUTN CMP VDD VDDL VSS VBN comparator

@@ -18,7 +18,7 @@ rsn snn inn 100
 vrate rate 0 dc 0
 xrate rate pk pkb vddl vdd 0 lvl_shift
 xbias iref vbn vbp vbcas vbcas2 vdd 0 bias_tree
-xctle inp inn ctp ctn pk vdd 0 vbn vbcas2 ctle
+xctle inp inn ctp ctn pk pkb vdd 0 vbn vbcas2 ctle
 xpa ctp ctn outp outn vdd 0 vbn vbcas2 postamp
 xw_ctp ctp 0 cparasitic c=10f
 xw_ctn ctn 0 cparasitic c=10f

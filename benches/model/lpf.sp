@@ -14,7 +14,7 @@ rsrc vs in 10
 xbias iref vbn vbp vbcas vbcas2 vdd 0 bias_tree
 xlpf in ref sig 0 ref_lpf
 xrate 0 pk pkb vddl vdd 0 lvl_shift
-xctle ref sig ctp ctn pk vdd 0 vbn vbcas2 ctle
+xctle ref sig ctp ctn pk pkb vdd 0 vbn vbcas2 ctle
 xpa ctp ctn outp outn vdd 0 vbn vbcas2 postamp
 xw_tout in 0 cparasitic c=10f
 xw_ref ref 0 cparasitic c=5f

@@ -30,7 +30,7 @@ counted in the network.
  comparator (npn13G2 preamp, RC, hysteresis) senses OUTP-OUTN -> CMP (0/VDDL)
  cal_fsm (SystemVerilog, VDDL): CLK 100 MHz, RST_N, CMP -> CODE[5:0], DONE at 33 cycles
  6 x lvl_shift VDDL -> VDD: CODE -> D[5:0] -> DAC switch gates (100000 = mid-scale)
- 7th lvl_shift VDDL -> VDD: RATE -> PK (the ctle's boost switch)
+ 7th lvl_shift VDDL -> VDD: RATE -> PK, PKB (the ctle's boost switch)
  bias_tree (sg13_hv mirrors) from IREF (100 uA): VBN, VBP, VBCAS, VBCAS2
 ```
 

@@ -1429,67 +1429,69 @@ post-amp's. For the same reason the post-amp pair's VCB at slow_cold moves
 from -0.27 V (collectors 0.863 V, REF 1.130 V on the first cut, scratch op)
 to about -0.29 V; both are below the plan's -0.2 V.
 
-### Planted faults in the ctle
+### Planted fault ctle_switch_gate_on_pkb
 
-The first fault, ctle_switch_gate_on_pkb, wired MSW's gate to PKB: RBA and
-RBB then held the switch's source and drain at PKB, so the switch never
-turned on. The ctle bench on a patched copy of commit 66deaeb gave
-zt25_rel_db -7.53 dB at tt and -5.34 dB at fast_hot (against -1.72 and
--0.16 dB unpatched); in the clean-clone run of 6f85417 hf25 fell to -6.28
-to -13.98 dB at the five corners. Once RBA and RBB moved to VSS (The
-switch's bias and rate_shift, below) the ctle has no PKB, so that slip
-can no longer be drawn; the fault is now ctle_cs_decimal_slip: C_S drawn
-3.5 um square instead of 35 um. Scratch copies of the ac25 run folders
-with C_S patched that way in the netlist: zt25_rel_db -8.86 dB at tt,
--14.36 at slow_hot and -6.81 at fast_cold (against -2.59, -8.99 and
--0.26), zt25_dbohm unchanged. Either fault is aimed at hf25, which fails
-unfaulted at slow_hot and slow_cold, so signoff cannot count it as caught
-until hf25 is met (`signoff/pending`).
+MSW's gate on PKB: RBA and RBB hold the switch's source and drain at PKB,
+so the switch never turns on. The ctle bench on a patched copy of commit
+66deaeb (cells/ctle.sch patched, `make netlists`) gave zt25_rel_db
+-7.53 dB at tt and -5.34 dB at fast_hot (against -1.72 and -0.16 dB
+unpatched), ctle_boost_db -0.47 and -0.07 dB. In the clean-clone run of
+6f85417 hf25 fell to -6.28 to -13.98 dB at the five corners (-8.49 at
+tt); hf25 also fails unfaulted at slow_hot and slow_cold, so signoff
+cannot count the fault as caught until hf25 is met (`signoff/pending`).
 
-### The switch's bias and rate_shift
+### The switch's bias and rate_shift (a fix found, not landed)
 
-- **Cause.** RBA and RBB held the switch's source and drain at PKB: at
+- **Cause.** RBA and RBB hold the switch's source and drain at PKB: at
   VDD with RATE low (junctions reverse biased, less off-state
-  capacitance) and at 0 V with RATE high. So each RATE edge swung SA and
+  capacitance) and at 0 V with RATE high. So each RATE edge swings SA and
   SB by the full supply through C_S (1.8 pF a side) into the pair's
   emitters. The fast part of that kick (about 10 ns) is the pair's
   collector current; the slow part is the pair's base charge into REF,
   whose impedance is R_LPF and C_LPF (a 70-90 ns constant), while SIG
-  recovers at once, so the trimmed output moved for some 300 ns. The
-  trace of slow_hot sample 2 (the clean-clone run's cal run folder with
-  the RATE window stretched to 200 ns, scratch): +7.5 mV 0-10 ns after the
-  rise, -1.23 mV at 80-90 ns, -0.35 mV at 190-200 ns, decaying with about
-  88 ns, and the mirror image after the fall.
-- **Attempt: a longer window** (the same scratch copies, RATE high
+  recovers at once, so the trimmed output moves for some 300 ns. The
+  trace of slow_hot sample 2 (the cal run folder of the clean-clone run
+  of 6f85417 with the RATE window stretched to 200 ns, scratch): +7.5 mV
+  0-10 ns after the rise, -1.23 mV at 80-90 ns, -0.35 mV at 190-200 ns,
+  decaying with about 88 ns, and the mirror image after the fall.
+- **Attempt 3: a longer window** (the same scratch copies, RATE high
   read 150-200 ns after the rise and the RATE-low window 150-200 ns after
   the fall): rate_shift_mv 0.731 at slow_hot sample 2, 0.592 at slow_cold
   sample 2, 0.274 at tt sample 2 and 0.001 at fast_cold sample 4 (3.855,
-  2.534, 0.604 and 1.411 with the 15-35 ns window), and 340 ns more of
+  2.534, 0.604 and 1.411 with the 15-35 ns window), for 340 ns more of
   every cal run. Not kept.
-- **Fix: RBA and RBB to VSS**, so SA and SB sit at 0 V in both modes and
-  only MSW's own channel charge moves at an edge; the ctle loses its PKB
-  pin (the seventh lvl_shift's PKB now has no load). Scratch copies of the
-  clean-clone run's cal run folders with that netlist and the deck's own
-  15-35 ns window: rate_shift_mv 0.092 at slow_hot sample 2, 0.074 at
-  slow_cold sample 2, 0.048 at tt sample 2, 0.016 at fast_cold sample 2;
-  residual_mv, dac_spare_mv and ctle_offset_mv unchanged to 0.001 mV.
-  With RATE high the switch's state is the one it was (SA and SB at 0 V),
-  so ac25 gives the same figures (zt25_rel_db -2.5908 at tt against
-  -2.5917); with RATE low the off switch's junctions at 0 V add a little
-  capacitance: `signoff sim ... ac --corner` all five: bw_ghz 10.623,
-  10.246, 10.305, 10.794, 11.134 (tt, slow_cold, slow_hot, fast_cold,
-  fast_hot; 10.570, 10.204, 10.275, 10.740, 11.080 before), peaking_db
-  0.05-2.13 (0.05-2.07), zt_dbohm within 0.006 dB. The ctle bench's
-  ctle_flat_db (RATE low, 100 MHz to 10 GHz): 0.489, 0.408, 0.654, 0.526 at
-  tt, slow_cold, fast_cold, fast_hot (`signoff sim ... ctle`; 0.44-0.60
-  before, fast_cold the largest), still against the plan's 0.5 dB
-  (ctle-flat in `signoff/pending`).
-- **rate_shift over the corners with the fix** (`signoff sim ... cal
-  --corner` all five `--samples 6 -j 7`, the deck unchanged): 0.0036 to
-  0.103 mV on all 30 samples (slow_cold sample 4 the largest; 3.85 mV at
-  slow_hot sample 2 before), so the row is met; residual_mv 0.018 to
-  2.541, done_cycles 33, dac_spare_mv at least 33.35 (fast_cold sample
-  2), offset_shift_mv -1.34 to +0.32, as before.
+- **Attempt 4: RBA and RBB to VSS**, so SA and SB sit at 0 V in both
+  modes and only MSW's own channel charge moves at an edge; the ctle then
+  has no use for PKB, which leaves the cell. With it (`signoff sim ... cal
+  --corner` all five `--samples 6`, the deck unchanged) rate_shift_mv was
+  0.0036 to 0.103 mV on all 30 samples (slow_cold sample 4 the largest;
+  3.85 at slow_hot sample 2 before): the row met. residual_mv 0.018 to
+  2.541, done_cycles 33, dac_spare_mv at least 33.35 and offset_shift_mv
+  -1.34 to +0.32, as before. With RATE high the switch is in the state it
+  was (SA and SB at 0 V): ac25 gave zt25_rel_db -2.5908 at tt against
+  -2.5917. With RATE low the off switch's junctions at 0 V add a little
+  capacitance: ac at five corners bw_ghz 10.623, 10.246, 10.305, 10.794,
+  11.134 (tt, slow_cold, slow_hot, fast_cold, fast_hot; 10.570, 10.204,
+  10.275, 10.740, 11.080 before), peaking_db 0.05-2.13 (0.05-2.07),
+  zt_dbohm within 0.006 dB; the ctle bench's ctle_flat_db 0.489, 0.408,
+  0.654, 0.526 at tt, slow_cold, fast_cold, fast_hot (0.44-0.60 before).
+  The planted fault became ctle_cs_decimal_slip (C_S 3.5 um instead of
+  35 um; scratch ac25: zt25_rel_db -8.86 at tt, -14.36 at slow_hot,
+  -6.81 at fast_cold). **Not landed**: in the clean-clone run of that
+  change (commit e6cd1d8) the noise25 deck at fast_cold found no
+  operating point (dynamic and true gmin stepping and source stepping
+  failed, then the transient op ran for over 10 minutes); rate_shift
+  was met there on all 30 samples. The same run also showed a miss of
+  the change itself: benches/tia_core_zt.sp still passed PKB to the ctle,
+  so tia_core's own configuration failed ("Too many parameters for
+  subcircuit type ctle"). With RATE high the circuit's state is the
+  one that converged before, so this is the solver's fragility (op-mismatch
+  in `signoff/pending`), not the circuit. Scratch copies of that run
+  folder: the RATE-high guesses of eye25 made slow_hot fail as well; KLU
+  converged the operating point, but ngspice's noise analysis refuses KLU
+  and, after `option sparse`, solves its own operating point again and
+  failed the same way. The change was taken back (the ctle as in 6f85417)
+  and rate_shift stays in `signoff/pending` with this fix named.
 
 ### The 10 Gb/s rows with the ctle (RATE low)
 

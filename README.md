@@ -136,7 +136,8 @@ there); its pins include RATE.
 ![tia_core layout](docs/tia_core_layout.png)
 
 Open items are in `signoff/pending`, which CI prints: the 25 Gb/s rows
-hf25, eye25 and rate_shift; the ctle's flatness in the 10 Gb/s mode; the cells not drawn yet and the
+hf25, eye25 and rate_shift; the ctle's flatness in the 10 Gb/s mode; the CI ledger around its 12,000
+core-seconds; the cells not drawn yet and the
 model's missing boost; the solver's operating point on mismatch samples
 and at one crossing; the comparator's hysteresis snap; the cal runs'
 time; and the kit's chip-level density items on the routed cal_fsm.
@@ -144,8 +145,10 @@ time; and the kit's chip-level density items on the routed cal_fsm.
 CI time: `.ci/run` prints its time at the end; the ledger of
 core-seconds for each bench of that run is in the design notes (CI time
 with the 25 Gb/s mode): 11,903 core-seconds for the receiver's rows in the
-run above, against the 12,000 allowed, about 110 minutes estimated for the
-whole `.ci/run` on two cores.
+run above and 13,368 in the next clean-clone run of the same decks
+(commit decfa67, "CI took 1985 s"), against the 12,000 allowed (ci-ledger
+in `signoff/pending`); about 110 to 122 minutes estimated for the whole
+`.ci/run` on two cores, over the 120 allowed at the upper end.
 
 ## Set-up and use
 

@@ -1876,7 +1876,16 @@ thread's under about the load of CI.
 
   The total is under the 12,000 of DR20, by 97 core-seconds: two clean-clone
   runs of the same decks have differed by about 10% (3619e80 and 832e66d
-  above), so the margin is inside that spread. The paybacks are KLU (about
+  above), so the margin is inside that spread. **The next clean-clone run
+  of the same decks** (commit decfa67, which changed only documents and
+  `signoff/pending`; "CI took 1985 s", exit 0, the spec check 1743 s)
+  gave 13,368: cal 7130, eye 2595, eye25 1174, startup 600, hbm 477,
+  noise 368, model 330, noise25 289, ac 148, ac25 112, flow 70, loop 67,
+  logic 9. The machine is a virtual one whose host load is not seen from
+  inside (load average 0.9 after the run, nothing else of this project
+  running), so 11,903 and 13,368 bracket the ledger of these decks; it is
+  not under 12,000 with a margin, and ci-ledger stays in
+  `signoff/pending`. The paybacks are KLU (about
   3,700 core-seconds over eye, eye25, hbm, startup, ac, ac25 and the model)
   and the shorter startup run; the cal deck, unchanged, is now 54% of the
   total. On two cores the receiver's rows would take about 100 minutes

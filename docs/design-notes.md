@@ -1891,6 +1891,7 @@ thread's under about the load of CI.
   total. On two cores the receiver's rows would take about 100 minutes
   (11,903 / 2 s), and the build, `make test` (163 tests in about 55 s),
   the faults and the three drawn cells' configurations add about 10, so the
-  whole `.ci/run` is estimated at 110 minutes of the 120: an estimate from
-  this run, not a two-core run. The faults check fell from 1757 s to 116 s
-  of wall time, since no faulted deck stalls in the solver any more.
+  whole `.ci/run` is estimated at 110 minutes of the 120, and at about 122
+  with the 13,368 of the run of decfa67: estimates from these runs, not a
+  two-core run. The faults check fell from 1757 s to 116-143 s of wall
+  time, since no faulted deck stalls in the solver any more.

@@ -100,7 +100,7 @@ five (and of six mismatch samples a corner where the row has samples),
 | noise25: input-referred noise, rms, 10 MHz-12.5 GHz | <= 2.5 uA | 1.323 | 1.698 | slow_hot | met |
 | power25: both supplies, 25 Gb/s PRBS7 run | <= 90 mW | 67.95 | 67.95 | tt | met |
 | vce25: largest HBT collector-emitter voltage, 25 Gb/s run | <= 1.5 V | 1.286 | 1.379 | fast_cold | met |
-| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.02-0.60 | 3.85 | slow_hot sample 2 | missed, pending (read before the switch's kick has settled) |
+| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.02-0.60 | 3.85 | slow_hot sample 2 | missed, pending: each RATE edge swings the boost switch's bias through C_S; a fix (its bias resistors to VSS) met the row but stalled noise25's operating point, design notes |
 
 The ESD line is free of the 14-15 GHz mode that it had: the largest group
 delay of Zt over 1-20 GHz is 90-163 ps near 7.7-9.9 GHz with RATE low
@@ -146,9 +146,10 @@ CI time: `.ci/run` prints its time at the end; the ledger of
 core-seconds for each bench of that run is in the design notes (CI time
 with the 25 Gb/s mode): 11,903 core-seconds for the receiver's rows in the
 run above and 13,368 in the next clean-clone run of the same decks
-(commit decfa67, "CI took 1985 s"), against the 12,000 allowed (ci-ledger
+(commit decfa67, "CI took 1985 s") and 15,567 in the run of f86768f
+("CI took 2297 s"), against the 12,000 allowed (ci-ledger
 in `signoff/pending`); about 110 to 122 minutes estimated for the whole
-`.ci/run` on two cores, over the 120 allowed at the upper end.
+`.ci/run` on two cores from the first two, over 130 from the third.
 
 ## Set-up and use
 

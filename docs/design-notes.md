@@ -1885,7 +1885,10 @@ thread's under about the load of CI.
   inside (load average 0.9 after the run, nothing else of this project
   running), so 11,903 and 13,368 bracket the ledger of these decks; it is
   not under 12,000 with a margin, and ci-ledger stays in
-  `signoff/pending`. The paybacks are KLU (about
+  `signoff/pending`. A third run (commit f86768f, documents only since
+  decfa67; "CI took 2297 s") gave 15,567: cal 8403, eye 2934, eye25 1415,
+  startup 681, hbm 592, model 375, noise25 363, noise 349, ac25 140, ac
+  125, loop 96, flow 81, logic 13. The paybacks are KLU (about
   3,700 core-seconds over eye, eye25, hbm, startup, ac, ac25 and the model)
   and the shorter startup run; the cal deck, unchanged, is now 54% of the
   total. On two cores the receiver's rows would take about 100 minutes

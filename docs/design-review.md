@@ -33,7 +33,7 @@ DR14 are the repairs found by the review of the first receiver.
 | DR17 | a trim made dark moves by about 2 mV in light | post-amp tail MT, an hv NMOS mirror of VBN (2500/1 um), in place of the rppd tail | `cal.offset_shift_mv` on every sample at every corner | fixed: -0.34 to -0.07 mV on all 30 samples (was up to 0.79 mV with the rppd tail) |
 | DR18 | the ESD line rings above the band (14-15 GHz mode, group delay 370-400 ps, 3.6 dB of peaking at fast_cold) | L1 0.7 nH and L2 1.6 nH, esd_sec1 30 NMOS + 22 PMOS pairs and esd_sec2 50 + 15 (201 and 271 fF on the schematic), chosen with a nodal model calibrated on the extracted receiver and three recorded attempts (design notes, ESD line for both rates) | `ac.peaking_db`, `ac.gd_max_ps` and `ac.gd_max_ghz` (largest group delay over 1-20 GHz) with RATE low, `ac25.peaking25_db`, `ac25.gd25_max_ps` with RATE high, at five corners | fixed: in the clean-clone CI run of 832e66d the largest group delay over 1-20 GHz is 90-163 ps at 7.7-9.9 GHz with RATE low (was 370-400 ps at 14-15 GHz), Zt's peaking 0.05-2.07 dB (was up to 3.63 dB); with RATE high the boost peaks Zt by 4.4-7.3 dB near 10 GHz, the largest group delay 95-171 ps |
 | DR19 | a fixed kit path in the cal deck | benches/cal.sp includes the kit's standard cells through $PDK_ROOT | the deck run by hand with plain ngspice and PDK_ROOT at a link to the kit elsewhere (design notes, 25 Gb/s benches, eye records and CI time) | fixed: the hand run printed done_cycles 33, residual_mv 1.035 and exited 0 (tt, no mismatch, before the ctle existed) |
-| DR20 | CI on two cores | both eyes over one warm-up and one measured PRBS7 period; KLU as the linear solver in the eye, eye25, hbm, startup, ac and ac25 decks and the model's receiver deck; the startup run 13 us instead of 16 | the ledger in the design notes (CI time with the 25 Gb/s mode), from the clean-clone `.ci/run` of 6f85417 and of decfa67 (the same decks) | open: 11,903 and 13,368 core-seconds for the receiver's rows in the two runs (15,615 in the run of 832e66d), around the 12,000 allowed; about 110 to 122 minutes estimated on two cores, over the 120 allowed at the upper end (ci-ledger in `signoff/pending`) |
+| DR20 | CI on two cores | both eyes over one warm-up and one measured PRBS7 period; KLU as the linear solver in the eye, eye25, hbm, startup, ac and ac25 decks and the model's receiver deck; the startup run 13 us instead of 16 | the ledger in the design notes (CI time with the 25 Gb/s mode), from the clean-clone `.ci/run` of 6f85417, decfa67 and f86768f (the same decks) | open: 11,903, 13,368 and 15,567 core-seconds for the receiver's rows in the runs of 6f85417, decfa67 and f86768f (15,615 in the run of 832e66d), around the 12,000 allowed; about 110 to 122 minutes estimated on two cores, over the 120 allowed at the upper end (ci-ledger in `signoff/pending`) |
 | DR21 | the VCE list is written by hand | one list, benches/hbt_vce.inc, used by both eye decks; the ctle's pair and common-mode pair added with the cell | a scratch copy of the ac deck's run folder with CTN held at 2.0 V (design notes, The 25 Gb/s mode joined) | fixed: vce_max_v 1.706 V reported with the forced bias, 1.231 V without |
 | DR22 | smaller inductors fail the 10 Gb/s rows at slow_hot | the line chosen from ac and noise at five corners, slow_hot first; noise held through the section split, not the loop gain | ac, noise and hbm at five corners for each of three attempts (design notes, ESD line for both rates) | met for the 10 Gb/s rows: noise 0.823 uA at slow_hot with the ctle in (0.807 with the line alone), bw 10.20 GHz worst, hbm 2.40 V worst (stretch, met); hf25 missed at slow_hot and slow_cold (pending) |
 | DR23 | the ctle cannot hold the postamp's input window | the ctle's output common mode held equal to REF's level by a common-mode loop (REF is TIA_OUT low-passed, so it tracks VBE as before); VBCAS2 from 3.2 kohm instead of 4.5 kohm, because the postamp pair's VCB was already -0.29 V at slow_cold | `eye.pa_tail_min_v`, `eye.pa_vcb_min_v`, `eye.vce_max_v` and the same of eye25 at slow_cold and fast_hot; `ctle.ctle_ocm_v` against `ctle.ctle_icm_v` | partly fixed: with RATE low the post-amp pair's lowest VCB over the eye run is -0.175 V at slow_cold, with RATE high -0.224 V (eye25, slow_cold), under the plan's -0.2 V by the 25 Gb/s signal; the tail node stays at 0.257-0.279 V; the ctle's output common mode is within 0.44 mV of its input's |

@@ -1,6 +1,8 @@
 # CutOffset TIA: build from source.
 #   make netlists   xschem schematics in cells/ -> build/netlists/CELL.spice
 #   make stim       PRBS7 stimulus of the eye benches, 10 and 25 Gb/s -> build/stim/
+#   make layout     the drawn cells' GDS -> build/gds/CELL.gds
+#   make merged     their extracted netlists, each MOSFET's fingers merged -> build/merged/CELL.spice
 #   make deps       the Python packages of requirements.txt
 #   make test       the measurement code's tests
 #   make eye        the receiver at tt (drawn cells extracted): eye figures and build/eye/eye_tt.png
@@ -63,6 +65,23 @@ build/gds/%.gds: layout/%.py layout/common.py layout/esd_section.py
 	$(KLAYOUT_ENV) klayout -zz -r $< > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@if grep -q 'ERROR' build/gds/$*.log || [ ! -s $@ ]; then cat build/gds/$*.log; rm -f $@; exit 1; fi
 
+# Merged netlists: Magic's extraction through `signoff extract` (one MOSFET
+# a finger) with each device's parallel fingers merged into one instance by
+# scripts/merge_fingers.py; the configurations simulate these (extracted =).
+# layout/extract.toml has no extracted key, because with one `signoff
+# extract` hands back the project's own netlist instead of Magic's.
+# `signoff extract` fails on a layout that does not match its schematic, so
+# `layout` stays apart: the layout fault's build must draw a GDS that LVS
+# then refuses.
+.PHONY: merged
+merged: $(LAYOUT_CELLS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds build/netlists/%.spice layout/extract.toml scripts/merge_fingers.py
+	@mkdir -p build/merged build/magic
+	@rm -f $@
+	signoff extract layout/extract.toml $* --to build/magic --out build/magic/log/$* > build/magic/$*.log 2>&1 || { cat build/magic/$*.log; exit 1; }
+	$(PYTHON) scripts/merge_fingers.py build/magic/$*.spice $@
+
 layout-plot: build/gds/tia_core.gds
 	$(KLAYOUT_ENV) klayout -zz -r layout/plot.py -rd gds=$< -rd png=docs/tia_core_layout.png -rd width=900
 
@@ -78,11 +97,11 @@ build/.deps: requirements.txt
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-eye: deps netlists stim layout
+eye: deps netlists stim layout merged
 	signoff sim signoff/cutoffset_tia.toml eye --corner tt
 	$(PYTHON) scripts/eye_plot.py build/signoff/cutoffset_tia.sim.eye/spec/eye/tt/eye.dat build/eye/eye_tt.png
 
-signoff: netlists stim layout cosim
+signoff: netlists stim layout merged cosim
 	@for c in signoff/*.toml; do case $$c in *.limits.toml|*/corners.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 

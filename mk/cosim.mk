@@ -19,7 +19,7 @@ build/cosim/cal_cosim.vvp: $(COSIM_SRC) mk/cosim.mk
 	@if [ -s build/cosim/iverilog.log ]; then cat build/cosim/iverilog.log; rm -f $@; exit 1; fi
 
 CAL_JOBS ?= 4
-cal-plot: deps netlists layout cosim
+cal-plot: deps netlists layout merged cosim
 	signoff sim signoff/cutoffset_tia.toml cal --corner tt --samples 6 -j $(CAL_JOBS) --out build/cal_tt
 	$(PYTHON) scripts/cal_trace_plot.py build/cal_tt/spec/cal/tt_sample_1/cal.dat docs/cal_trace_tt.png \
 	  --run "cal bench, tt, mismatch sample 1 of signoff sim --samples 6; tia_core, esd_sec1 and esd_sec2 extracted, the other cells from their schematics"

@@ -15,7 +15,7 @@ MODEL_PARAMS := build/model/sim_tt/spec/model/tt/rx_model_params.svh
 model-params: $(MODEL_PARAMS)
 
 $(MODEL_PARAMS): rtl/rx_model.sv scripts/model_bench.py scripts/model_fit.py $(wildcard benches/model/*)
-	$(MAKE) netlists layout
+	$(MAKE) netlists layout merged
 	signoff sim signoff/cutoffset_tia.toml model --corner tt --out build/model/sim_tt
 	@test -s $@ || { echo "no $@ from the model bench"; exit 1; }
 

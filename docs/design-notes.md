@@ -524,6 +524,9 @@ schematic.
   affected). Fix: both targets depend on `layout`; `make eye` from a fresh
   clone with an empty HOME then draws the three cells and runs the eye at
   tt (figures under CI time, The main job alone).
+- **The configurations simulate merged netlists** since DR35: Magic's
+  fingers of each MOSFET as one instance, with the same figures (Merged
+  extracted netlists).
 
 ## Mismatch and offset (the cal bench, offset_dac, lvl_shift, postamp, comparator)
 
@@ -1898,3 +1901,162 @@ thread's under about the load of CI.
   with the 13,368 of the run of decfa67: estimates from these runs, not a
   two-core run. The faults check fell from 1757 s to 116-143 s of wall
   time, since no faulted deck stalls in the solver any more.
+
+## Merged extracted netlists (scripts/merge_fingers.py, `make merged`; design review DR32, DR35)
+
+Magic extracts one MOSFET a finger. `make merged` takes each drawn cell's
+netlist from `signoff extract` and writes build/merged/CELL.spice, in which
+the parallel fingers of each device are one instance. Fingers merge when
+they share the model, w, l, the gate and bulk nets and the pair of drain
+and source nets in either order. The instance keeps the finger's w, sets
+m to the number of fingers, and gives each junction the fingers' area and
+perimeter summed on that net and divided by m, since the kit's wrapper
+multiplies every instance quantity by m. Capacitors, resistors, HBTs and
+MIMs are copied unchanged, so all of Magic's wiring capacitance stays.
+Every configuration that uses the drawn cells names these netlists
+(`extracted = "build/merged/{cell}.spice"`), and signoff's lvs check
+passes with them (2 devices in each section, 13 in the core).
+
+| cell | MOSFETs from Magic | merged instances |
+|---|---|---|
+| esd_sec1 | 104 | NMOS m = 60, PMOS m = 44 |
+| esd_sec2 | 130 | NMOS m = 100, PMOS m = 30 |
+| tia_core | 70 | MT m = 40, MB m = 30 |
+
+The receiver's decks drop from 6,858 to 4,772 circuit equations.
+
+### Why m, not a summed width
+
+The trial merge in the kit notes summed the widths into one instance and
+moved the receiver's bw at tt from 10.57 GHz to 9.94 GHz with ng set to the
+finger count, and to 10.44 GHz without ng. Both forms were rebuilt from
+the extracted sections and compared with Magic's fingers in a scratch ac
+deck of the section alone (Y of IO held at 0.9 V, 0.1 to 30 GHz, mos_tt,
+2.5 V, 27 C).
+
+| esd_sec1 netlist | C at 1 GHz (fF) | C at 10 GHz (fF) | G at 10 GHz (mS) |
+|---|---|---|---|
+| Magic's 104 fingers | 225.32 | 225.16 | 0.167 |
+| w summed, ng = 1 | 214.55 | 210.93 | 0.347 |
+| w summed, ng = finger count | 223.17 | 207.25 | 1.110 |
+| w of a finger, m = finger count | 225.32 | 225.16 | 0.167 |
+
+esd_sec2 behaves the same way (309.23 fF at 10 GHz with Magic's fingers,
+286.48 with ng = 1, 275.69 with ng set, 309.23 with m). The last form
+equals the fingers at every frequency to the printed digit, at tt and at
+mos_ss, 2.375 V, 85 C. The causes, each confirmed with a scratch copy of
+the kit's card:
+
+- **One wide finger (ng = 1)** gets the gate resistance of its whole
+  width, RSHG (W/3/NGCON)/(NGCON L), about 1 kohm for 300 um against about
+  1 ohm for sixty 5 um fingers in parallel. It cuts the gate-off devices'
+  overlap capacitance off above 1 GHz. With rshg = 0 in the copy the
+  loss fell to 2.7 fF at 10 GHz. The rest is rgo (35 ohm once instead of
+  in 60 parallel fingers) and the gate-edge length (one effective width
+  instead of 60, about 1% of it moved to the STI edge).
+- **ng set to the finger count** makes the bulk and well resistances ng
+  times the fingers'. The card already writes rbulko and rwello as
+  0.002 ng/w, and PSP multiplies them by nf again for each finger, so
+  esd_sec1's NMOS sees 400 ohm of bulk resistance instead of 6.7 ohm, in
+  series with every junction. rgo is multiplied by nf the same way. With
+  rbulko and rwello without the ng and rgo divided by ng in the copy, this
+  form equalled the fingers. Mending the bulk alone left 3.0 fF at 10 GHz,
+  and mending rgo alone left 13.4 fF.
+- **The junction series resistance** (rjunso, rjundo at 5000 l/w of the
+  instance's w, times nf for each finger, over m nf fingers) comes out the
+  same in all three forms. PSP's junction (swjuncap = 3) takes AS/nf as
+  the bottom area, PS/nf less the effective width as the STI edge and the
+  effective width as the gate edge of each finger. That is linear in the
+  areas and perimeters, so per-finger means with m reproduce the sum of
+  fingers of unequal ends.
+
+Because each merged device has one mismatch draw, like the schematic's
+m x ng devices, its threshold spread follows the kit's 1/sqrt(m l w),
+while its l and w draws are shared by all fingers. Sample-by-sample figures
+with `--samples` therefore differ from those of Magic's fingers, as they
+differ from the schematic's. No mismatch run was made here.
+
+### Receiver and cells, merged against Magic's fingers
+
+`signoff sim signoff/cutoffset_tia.toml BENCH --corner C` with the merged
+netlists, and the same with a copy of the configuration without the
+extracted keys (signoff's own Magic extraction), no mismatch. esd_sec1,
+esd_sec2 and tia_core are extracted, the other cells simulated from their
+schematics. The figures agree to the last printed digit, far below what a
+tighter-tolerance run would move them (about 0.02 dB of zt, 0.05 GHz of bw
+and 0.002 uA of irn), so no tighter run was made.
+
+| bench | figure | tt | slow_hot | merged less fingers |
+|---|---|---|---|---|
+| ac | zt_dbohm | 72.3686 | 71.2146 | 0 |
+| ac | bw_ghz | 10.5704 | 10.2748 | 0 (1e-6 GHz at slow_hot) |
+| ac | peaking_db | 0.16337 | 0.08812 | 0 |
+| ac | rin_ohm | 65.564 | 81.3998 | 0 (1e-5 ohm at slow_hot) |
+| ac | zt1g_dbohm | 72.4413 | 71.2616 | 0 |
+| ac | gd_spread_ps | 20.2403 | 14.2618 | 0 |
+| ac | gd_max_ps | 103.537 | 163.323 | 0 |
+| ac25 | zt25_rel_db | -2.59168 | -8.99387 | -1e-5 dB |
+| ac25 | bw25_ghz | 12.6248 | 11.3114 | 0 |
+| ac25 | peaking25_db | 5.57245 | 4.44482 | 0 |
+| noise | irn_ua | 0.683623 | 0.822805 | 0 |
+| noise | onoise_mv | 2.87436 | 2.68325 | 0 |
+| eye | eye_mv | 197.376 | not run | 0 |
+| eye | power_mw | 67.8564 | not run | 0 |
+| hbm | vin_peak_v | 2.16171 | not run | -1e-5 V |
+| hbm | ib_q1_peak_ma | 114.692 | not run | 0 |
+
+The eye run at tt had 0 bit errors either way. hbm's q1_dtemp_peak
+differed by 0.001 K and ib_q1_peak_neg_ma by 0.0005 mA (0.333946 against
+0.333437).
+
+The drawn cells' own rows (`signoff sim signoff/CELL.toml BENCH --corner
+tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2`) are equal at all five
+corners: esd_sec1 cap 221.07 to 230.52 fF, esd_sec2 cap 304.78 to
+315.30 fF, tia_core zt 59.301 to 60.713 dBohm. The whole runs `signoff run
+signoff/esd_sec1.toml -j 2` (22.9 s), esd_sec2 (15.8 s) and tia_core
+(12.8 s) gave SIGNOFF PASS, with the layout fault esd_nmos_drain_via_missing
+caught by lvs.
+
+Time of one run, from the runs above (two runs at once beside other
+workers' runs on the eight cores). Iterations and time points come from
+`ngspice -b` on copies of the same run folders with `rusage all` added,
+timed whole.
+
+| bench, corner | signoff sim s, merged | signoff sim s, fingers | ngspice s, merged | ngspice s, fingers | iterations, merged | iterations, fingers |
+|---|---|---|---|---|---|---|
+| ac, tt | 17.6 | 27.2 | 16.6 | 24.9 | 7018 | 5778 |
+| ac, slow_hot | 6.9 | 8.8 | 3.4 | 8.7 | 1028 | 1324 |
+| ac25, tt | 18.1 | 26.5 | 17.3 | 28.5 | 7018 | 5876 |
+| ac25, slow_hot | 5.8 | 8.8 | 3.5 | 7.6 | 1028 | 1324 |
+| noise, tt | 21.6 | 69.3 | 22.0 | 76.6 | 6344 | 7076 |
+| noise, slow_hot | 11.6 | 55.3 | 9.4 | 53.7 | 1380 | 6542 |
+| eye, tt | 226 | 432 | 241 | 422 | 84,511 | 85,393 |
+| hbm, tt | 41.6 | 76.3 | 45.3 | 82.1 | 5323 | 5258 |
+
+The eye run has 26,877 time points either way, and an iteration costs
+2.85 ms merged against 4.95 ms with the fingers (42% less); hbm took 2122
+and 2104 time points. The operating point takes a different path in the
+ac, ac25 and noise decks (the solver's gmin stepping, as in op-mismatch):
+at tt the merged netlist needed more iterations, and at slow_hot the
+noise deck's dynamic gmin stepping converged with it where the fingers
+needed true gmin stepping. The cells' own rows at five corners took 2.5
+against 2.8 s (esd_sec1), 2.1 against 3.2 s (esd_sec2) and 6.3 against
+12.5 s (tia_core).
+
+### Build and faults
+
+`signoff extract` with a configuration that names `extracted` hands back
+that netlist, not Magic's, so `make merged` extracts through
+layout/extract.toml, which has no extracted key, into build/magic. On a
+layout that does not match its schematic `signoff extract` fails and
+writes nothing. The merged netlists are therefore a target of their own:
+`layout` still only draws the GDS, so the layout fault's build (`make
+layout`) succeeds and its lvs run on the patched GDS fails as it should.
+The circuit faults rf_w_l_swapped, cf_decimal_slip and
+postamp_tail_width_slip build `make netlists layout merged`, so each
+faulted run simulates the merged netlist of its own patched layout. On
+scratch copies with the rf_w_l_swapped and cf_decimal_slip patches the
+merged tia_core carried RF with w and l exchanged (w 3.8 um, l 1 um) and
+C_F at 26 um. `.ci/run`,
+`make eye`, `make signoff`, cal-plot, esd-sparam and model-params build
+`merged` too.

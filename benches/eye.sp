@@ -25,9 +25,10 @@ xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
 save v(outp) v(outn) vdd#branch vddl#branch v(vdd) v(vddl)
 let hbt_pass = 0
 .include benches/hbt_vce.inc
-* at most 1 ps a step (25 ps edges): 2 ps moved eye_mv by 1.5 mV at tt
-* (design notes, 25 Gb/s benches, eye records and CI time)
-tran 0.5p $&prbs7_tstop 0 1p
+* at most 2 ps a step: against 1 ps, eye_mv moved by 0.03 mV at tt and
+* 0.05 mV at slow_hot, power_mw and vce_max_v not at all, in 55% of the
+* iterations; 5 ps moved vce_max_v (design notes, CI within its bound)
+tran 0.5p $&prbs7_tstop 0 2p
 let vd = v(outp)-v(outn)
 wrdata eye.dat vd
 let p = -(v(vdd)*vdd#branch + v(vddl)*vddl#branch)

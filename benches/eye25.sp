@@ -26,9 +26,9 @@ xrx pad outp outn cmp vddl 0 0 0 0 0 vddl iref vdd vddl 0 rx_top
 save v(outp) v(outn) vdd#branch vddl#branch v(vdd) v(vddl)
 let hbt_pass = 0
 .include benches/hbt_vce.inc
-* at most 1 ps a step (10 ps edges): 2 ps moved eye_mv by 1.2 mV at
-* slow_hot, 1 ps by 0.9 mV at tt against 0.5 ps (design notes, 25 Gb/s
-* benches, eye records and CI time)
+* at most 1 ps a step (10 ps edges): 2 ps moved eye_mv by 4.0 mV at tt
+* and 4.3 mV at slow_hot, 1 ps by 0.9 mV at tt against 0.5 ps (design
+* notes, CI within its bound; 25 Gb/s benches, eye records and CI time)
 tran 0.5p $&prbs7_tstop 0 1p
 let vd = v(outp)-v(outn)
 wrdata eye25.dat vd

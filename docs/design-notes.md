@@ -2060,3 +2060,65 @@ merged tia_core carried RF with w and l exchanged (w 3.8 um, l 1 um) and
 C_F at 26 um. `.ci/run`,
 `make eye`, `make signoff`, cal-plot, esd-sparam and model-params build
 `merged` too.
+
+## CI within its bound (design review DR27, DR30, DR32, DR35)
+
+### Profile in iterations
+
+One cal run and one eye run at tt, each cut at the end of every phase
+(copies of the run folders of `signoff sim signoff/cutoffset_tia.toml cal
+--corner tt` and `... eye --corner tt` at commit ec59c7c, ended by `tran`
+at each phase's end, with ngspice's `rusage`; esd_sec1, esd_sec2 and
+tia_core extracted with one MOSFET a finger, the other cells schematic;
+8 to 10 ngspice runs on the eight cores). The cal run is tt sample 1.
+
+| cal phase | simulated | time points | iterations | share | seconds |
+|---|---|---|---|---|---|
+| power-up, supply ramps | 0-2 us | 1394 | 4522 | 13% | 19.9 |
+| power-up, settling | 2-4.88 us | 1532 | 4434 | 13% | 24.3 |
+| bench sequence (codes 100000, 000000, 111111; clock from T0 - 25 ns) | 4.88-5.02 us | 1395 | 4657 | 13% | 22.5 |
+| search, RST_N's release to DONE | 5.02-5.345 us | 5015 | 15869 | 45% | 88.6 |
+| after DONE: residual, RATE window | 5.345-5.46 us | 1019 | 3406 | 10% | 20.7 |
+| light | 5.46-5.99 us | 718 | 2437 | 7% | 17.9 |
+| whole run | | 11073 | 35325 | | 193.8 |
+
+The power-up and the light part are held to the 2 ns maximum step (1440
+and 265 points at least), which the comparator's snap set (DR27). In the
+search a clock period costs 126 points, 85 of them within 0.5 ns of the
+clock's two edges (42 an edge, the kit clock buffer's output at XSPICE's
+trtol of 1), and 17 more where the new code reaches the DAC.
+
+| eye phase | simulated | time points | iterations | seconds |
+|---|---|---|---|---|
+| operating point at 25 uA | | | 4478 | |
+| warm-up period | 0-13.2 ns | 13597 | 40645 | 213.8 with the operating point |
+| measured period | 13.2-26.1 ns | 13280 | 40270 | 191.4 |
+| whole run | | 26877 | 85393 | 405.2 |
+
+The eye is held to its 1 ps maximum step (3.0 iterations a point).
+
+One iteration cost 5.5 ms in the cal run and 4.7 ms in the eye run, 76 to
+80% of it in loading the devices. With the merged netlists (above) an
+eye iteration costs 2.85 ms against 4.95 ms, the circuit having 4,772
+equations instead of 6,858. So the order of work is: the merged
+netlists, then the steps that hold each deck's points (the eye's 1 ps,
+the cal deck's 2 ns and trtol of 1), then the cal deck's power-up.
+
+### The eye decks' maximum step
+
+Scratch copies of the eye deck at tt and slow_hot (`signoff sim` on a
+clone of commit 16f137a, unmerged cells), against the committed 1 ps:
+
+| eye deck | eye_mv tt | eye_mv slow_hot | power_mw tt | vce_max_v tt | iterations tt | seconds tt |
+|---|---|---|---|---|---|---|
+| 1 ps, reltol 1e-4 (as committed) | 197.376 | 164.747 | 67.8564 | 1.32519 | 85393 | 405 |
+| 2 ps, reltol 1e-4 | 197.408 | 164.796 | 67.8564 | 1.32519 | 47282 | 232 |
+| 2 ps, reltol 1e-3 | 197.432 | 164.886 | 67.8573 | 1.32518 | 42785 | 226 |
+| 5 ps, reltol 1e-4 | 197.041 | 164.470 | 67.8564 | 1.32515 | 36076 | 186 |
+
+The eye deck takes 2 ps at reltol 1e-4: eye_mv within 0.05 mV, power and
+vce to the printed digit. reltol 1e-3 and 5 ps each move a printed digit
+of power_mw or vce_max_v, for 9% and 24% fewer iterations. The 25 Gb/s
+eye is not as forgiving: at 2 ps eye_mv read 98.19 mV at tt and
+24.13 mV at slow_hot against 102.24 and 28.40 at 1 ps (24,475 iterations
+against about 45,000), so eye25 keeps 1 ps.

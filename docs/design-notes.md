@@ -2120,5 +2120,5 @@ The eye deck takes 2 ps at reltol 1e-4: eye_mv within 0.05 mV, power and
 vce to the printed digit. reltol 1e-3 and 5 ps each move a printed digit
 of power_mw or vce_max_v, for 9% and 24% fewer iterations. The 25 Gb/s
 eye is not as forgiving: at 2 ps eye_mv read 98.19 mV at tt and
-24.13 mV at slow_hot against 102.24 and 28.40 at 1 ps (24,475 iterations
-against about 45,000), so eye25 keeps 1 ps.
+24.13 mV at slow_hot against 102.24 and 28.40 at 1 ps (118 s against
+177 s a run at tt), so eye25 keeps 1 ps.

@@ -171,6 +171,108 @@ or the model.
   ... ac` on a patched clone, tia_core and the sections extracted), all
   under the 66 dBohm row.
 
+- **Where the solver is lost on the samples (op-mismatch, design review
+  DR10), found at commit ec59c7c.** Figures from `signoff sim
+  signoff/cutoffset_tia.toml ac ...` (esd_sec1, esd_sec2 and tia_core
+  extracted, the other cells schematic, KLU) or from op-only scratch copies
+  of its run folders, one ngspice thread each. Nothing of this round is
+  landed; op-mismatch stays in `signoff/pending`.
+
+  | run | converged | seconds a run |
+  |---|---|---|
+  | `ac --corner tt --samples 6` | 5 of 6 (sample 3 fails) | 8-30 |
+  | `ac --corner fast_cold --samples 6` | 3 of 6 (samples 1-3 fail) | 6-29 |
+  | `ac`, five corners, `--samples 6` | 27 of 35 (all nominal runs; 8 samples fail) | 4-39 |
+  | the same, `--seed 2` | 32 of 35 | 4-28 |
+  | the same decks at 0 uA (scratch), 35 runs | 31 of 35 (tt nominal fails) | |
+  | `ac --corner tt --samples 6 --schematic` | 6 of 6 | 5-15 |
+  | rf_w_l_swapped, `ac`, five corners (patched clone) | 4 of 5: zt_dbohm 53.03, 50.92, 53.76, 51.30 (slow_cold, slow_hot, fast_cold, fast_hot); tt fails | 6-38 |
+  | noise25 at fast_cold with the ctle of e6cd1d8 (scratch clone) | fails (tt converges, irn25_ua 1.3233) | 278 |
+  | eye deck to 2 ns, and the same at 25 uA DC (scratch benches) | both at tt (power_mw 67.86, 67.82) | 37, 31 |
+
+  - The device that ngspice names is not the cause. It names the last
+    non-converged instance that it loaded, instances load in reverse
+    netlist order, and xrx.xbias.xqb2 is the first npn13G2 of rx_top. With
+    `set ngdebug` every failed run shows NaN on every node of the receiver
+    (only the supplies and the rail clamp keep values) from the first
+    Newton iteration on, so every HBT is unconverged and QB2 is named.
+  - The NaN comes from the kit's npn13G2 (VBIC, self-heating on) just
+    after ngspice's junction initialisation, which starts every HBT at
+    VBE = Vcrit (about 0.9 V, some 20 mA for Nx = 1). One npn13G2 whose
+    base is held at 0 to 0.1 V returns NaN in the next iteration at 27 and
+    85 C (not at 0 C, nor from 0.15 V up). It does not with selft = 0,
+    with rci, vo or hrcf of the card zeroed, or with the instance started
+    off (scratch copies of the card, diagnosis only), and a DC sweep from
+    a converged 0.91 V straight to 0 V gives none. The NaN spreads to
+    every node through the linear solve, and the later steps that start
+    from the failed state inherit it.
+  - So source stepping always fails here: its first point has every
+    source at zero and takes every HBT from Vcrit to cutoff. With the
+    card's instances started off (diagnosis only) the four failing samples
+    of tt and fast_cold all reached their operating point by source
+    stepping.
+  - Every operating point that the decks reach comes from dynamic gmin
+    stepping. It shunts every node to ground, the inner gate node of each
+    MOSFET finger too, while the bias lines hang on the bench's 100 uA:
+    VBN falls to about 10 mV and VBP to 0.6-0.7 V between gmin 1e-4 and
+    2e-5. The extracted tia_core draws MB as 30 fingers, so 32 shunted
+    gate nodes hang on VBP. With VBP that low the bleed MB floods Q1
+    and MP1 floods the VBCAS stack (fast_cold sample 3 solved at a fixed
+    gshunt of 5e-5: VBP 0.73 V, MP0 1.2 mA, MP1 1.16 mA, Q1 19 mA and
+    21 K), and Q1, hot with its base held, runs away: at gshunt 7e-5 Q1
+    sits at 3.4 K with C1 at 2.58 V, at 5e-5 at 21 K with C1 at 0.77 V.
+    The stepping stalls on singular matrices at that fold (gmin 3.9e-5 to
+    4.5e-5 in the failed runs read: tt samples 1 dark and 3, slow_hot
+    sample 5).
+  - Q1's self-heating decides. With selft = 0 on Q1 alone (diagnosis
+    only) every failed case of this round converged: the four samples
+    above, rf_w_l_swapped at tt (8 s, TIA_OUT 1.150 V), noise25 at
+    fast_cold with the ctle of e6cd1d8 (6 s), and 68 of the 70 decks of
+    the table (five corners, six samples, 25 uA and dark); with every cell
+    net guessed as well, 70 of 70. Off in Q1C alone, Q2 alone or the
+    comparator alone: 0, 3 and 0 of those four samples.
+  - Correction to the third attempt above: ngspice's `optran` command
+    takes noopiter as its first field, so `optran 0 0 0 ...` kept the
+    direct iteration, and its NaN went into the transient op.
+- **Tried in this round, none kept** (the same decks, scratch unless
+  named):
+  1. Nodesets of all 355 HBT thermal nodes at 0 K: 0 of the 4 failing
+     tt and fast_cold samples.
+  2. Every cell net guessed (about 100 nets, corner averages, VDD-referenced
+     where the net follows VDD). The level shifters are latches, and
+     without their states the three slow-corner failures stayed (0 of 3);
+     the comparator's last stage guessed exactly balanced did worse (3 of
+     the 8 failing samples) than a little off balance (7 or 8 of 8). Sets
+     that differed only in rounding, in the bench reference's guess
+     (1 V or 0.92 V) or in the latch's tilt converged 62 to 69 of the 70
+     decks. One set in benches/guess_xrx.inc, with the ac deck at five
+     corners and six samples: 34 of 35 on the draw it was chosen on, 32 of
+     35 with `--seed 2` (32 of 35 without it, other samples failing), and
+     the dark deck at five corners 4 of 5 (fast_hot failed, tt did
+     before). The guesses move which samples fail; taken back.
+  3. gminfactor 3, 100 and 1e4 (the last with itl2 500), gminsteps 6
+     with noopiter, itl1 300 and 400: each moved which samples failed.
+  4. The transient op alone (`optran 1 0 0 2n 5u 2u`, no junction
+     initialisation): tt sample 3 in 50 s (92 s to 10 us), but ending off
+     the DC solution (OUTP-OUTN -4.1 mV, where a power-up of the same
+     sample, trapezoidal, reltol 1e-4, trtol 1, settles to 14.94 mV by
+     5 us and holds it to 20 us); with reltol 1e-4 and trtol 1 it ran past
+     400 s on tt. Too slow and not exact for the ac and noise decks.
+  5. MP0 and MN1 of the bias tree ten times wider (VBP ten times stiffer
+     and MB's mirror ratio a tenth, 2.2 mW more): 7 of the 8 failing
+     samples with today's guesses, 33 of 35 and 34 of 35 dark with every
+     net guessed.
+  6. MB degenerated by 30 or 100 ohm (scratch netlist, MP0 left as it
+     is): 1 and 3 of 4.
+  7. The merged extracted netlists of branch merged-fingers (2bcf5cc,
+     scratch clone): 28 of 30 samples at five corners, 29 of 30 with every
+     net guessed, in 178 and 190 s for the 35 runs.
+  The mend left is in the circuit: Q1 must not run away thermally when
+  the gmin steps pull VBP down, for example a bleed whose current is
+  limited whatever VBP does, in tia_core with its mirror in bias_tree.
+  The cal deck was not started from its dark operating point, since that
+  operating point is not yet found on every sample.
+
 ## Benches
 
 - **The loop bench's t100_db was the linear loop gain at 25 MHz.** Cause:

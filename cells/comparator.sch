@@ -178,21 +178,23 @@ C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=R3N w=2e-6 l=16.70e-6 model=rppd body=V
 C {lab_pin.sym} 200 270 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 200 330 0 0 {name=l78 lab=O3N}
 T {as R3P} 220 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MHP l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sym/hv_nmos_drawn.sym} 400 300 0 0 {name=MHP l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+ad=3.8p pd=20.76u as=6.8p ps=41.36u}
 C {lab_pin.sym} 420 270 0 0 {name=l79 lab=O3N}
-C {lab_pin.sym} 380 300 0 0 {name=l80 lab=O3P}
+C {lab_pin.sym} 380 300 0 0 {name=l80 lab=GP}
 C {lab_pin.sym} 420 330 0 0 {name=l81 lab=EH}
 C {lab_pin.sym} 420 300 0 0 {name=l82 lab=VSS}
 T {cross pair, MOS so that no HBT
 is driven from the other side's
 collector; short for gm x R3 > 1:
 0.10 mV of hysteresis at the input
-(tt); at w = 40 um (0.28 mV) the snap
-stopped the solver at the cold
-corners (design notes)} 360 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MHN l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+(tt); junctions as the PCell draws
+them (0.38 um drain stripe between
+two 0.34 um sources)} 360 350 0 0 0.15 0.15 {}
+C {sym/hv_nmos_drawn.sym} 600 300 0 0 {name=MHN l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+ad=3.8p pd=20.76u as=6.8p ps=41.36u}
 C {lab_pin.sym} 620 270 0 0 {name=l83 lab=O3P}
-C {lab_pin.sym} 580 300 0 0 {name=l84 lab=O3N}
+C {lab_pin.sym} 580 300 0 0 {name=l84 lab=GN}
 C {lab_pin.sym} 620 330 0 0 {name=l85 lab=EH}
 C {lab_pin.sym} 620 300 0 0 {name=l86 lab=VSS}
 T {as MHP} 580 370 0 0 0.15 0.15 {}
@@ -203,6 +205,19 @@ C {lab_pin.sym} 820 330 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 820 300 0 0 {name=l90 lab=VSS}
 T {80 uA = S3's tail: the ratio
 sets the hysteresis} 760 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RGP w=0.5e-6 l=38.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 270 0 0 {name=l161 lab=O3P}
+C {lab_pin.sym} 1000 330 0 0 {name=l162 lab=GP}
+T {20 kohm into the cross pair's gates
+(about 30 fF): the latch regenerates in
+(R3 C_O3 + RG C_G)/(gm R3 - 1), 9 ns at tt
+and 5 ns at slow_cold, so that a solver's
+step of up to 10 ns cannot jump across a
+flip; no DC current, so no offset} 960 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=RGN w=0.5e-6 l=38.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 270 0 0 {name=l163 lab=O3N}
+C {lab_pin.sym} 1200 330 0 0 {name=l164 lab=GN}
+T {as RGP} 1220 300 0 0 0.15 0.15 {}
 T {--- S4, mirrors and output at VDDL ---} -560 480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -500 600 0 0 {name=M4P l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 570 0 0 {name=l91 lab=DP}
@@ -307,10 +322,10 @@ C {lab_pin.sym} 200 930 0 0 {name=l150 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=CWO2N model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l151 lab=O2N}
 C {lab_pin.sym} 300 930 0 0 {name=l152 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=CWO3P model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=CWO3P model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 400 870 0 0 {name=l153 lab=O3P}
 C {lab_pin.sym} 400 930 0 0 {name=l154 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 900 0 0 {name=CWO3N model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 500 900 0 0 {name=CWO3N model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 500 870 0 0 {name=l155 lab=O3N}
 C {lab_pin.sym} 500 930 0 0 {name=l156 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=CWXN model=cparasitic C=3f spiceprefix=X}
@@ -319,6 +334,19 @@ C {lab_pin.sym} 600 930 0 0 {name=l158 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 700 900 0 0 {name=CWOUT model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 700 870 0 0 {name=l159 lab=OUT}
 C {lab_pin.sym} 700 930 0 0 {name=l160 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 900 0 0 {name=CWGP model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 800 870 0 0 {name=l165 lab=GP}
+C {lab_pin.sym} 800 930 0 0 {name=l166 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 900 0 0 {name=CWGN model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 900 870 0 0 {name=l167 lab=GN}
+C {lab_pin.sym} 900 930 0 0 {name=l168 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1000 900 0 0 {name=CWE3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1000 870 0 0 {name=l169 lab=E3}
+C {lab_pin.sym} 1000 930 0 0 {name=l170 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 900 0 0 {name=CWEH model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1100 870 0 0 {name=l171 lab=EH}
+C {lab_pin.sym} 1100 930 0 0 {name=l172 lab=VSS}
 T {FP, FN: 30 fF, a 50 um run to the spread-out S1 array; E1: 20 fF, the 256-emitter net;
 O1P, O1N: 40 fF, 128 collectors and the follower bases; EP, EN, O2P, O2N: 10 fF;
-O3P, O3N: 5 fF; XN, OUT: 3 fF, short local wires} -560 960 0 0 0.15 0.15 {}
+O3P, O3N: 8 fF, about 50 um of Metal2 each across S3, the cross pair and S4, run as a pair;
+GP, GN, E3, EH: 2 fF; XN, OUT: 3 fF, short local wires} -560 960 0 0 0.15 0.15 {}

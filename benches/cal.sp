@@ -160,30 +160,23 @@ xcdone done 0 cparasitic c=2f
 * solver in three quarters of the time (tt sample 6, 3 ns steps, scratch,
 * one thread each: residual_mv 2.18867 both, residual_light_mv 2.39365 and
 * 2.39364; 143 s and 189 s).
-* gmin 1e-11: fast_cold sample 4 stopped at the comparator's snap when the
-* code stepped from 000000 to 111111 ("timestep too small" at xrx.xcmp.xq3n,
-* T0 - 46 ns) and ran through with it; itl4 100 did not help
-.option reltol=1e-4 klu gmin=1e-11
+.option reltol=1e-4 klu
 .control
 save v(outp) v(outn) v(clk) v(rstn) v(done) v(vddl) v(rate)
 + v(xrx.ctp) v(xrx.ctn) v(xrx.ref) v(xrx.sig)
 + v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 * one transient from zero (uic): the power-up, then the bench sequence and
-* the search; points are kept from T0 - 120 ns on. At most 2 ns a step,
-* a third of the comparator's resolve time (6.4 ns at tt, cmp deck): the
-* comparator's slow crossings, where OUTP-OUTN decays through its threshold
-* in the light, need it. At 5 ns slow_hot sample 5 stopped there at the
-* hysteresis snap ("timestep too small" in xrx.xcmp.xq3n, T0 + 629 ns) and
-* ran through at 2 ns (scratch); on tt sample 6 (tia_core and the sections
-* extracted, scratch) 3 and 6 ns gave residual_mv 2.18867 both and
-* residual_light_mv 2.39364 and 2.39148. Clock and code edges take far
-* shorter steps anyway. XSPICE lowers trtol from 7 to 1 for the whole
-* circuit once an A device is in it, and it stays so: with ngspice's
-* default of 7 (set xtrtol=7) tt sample 6 stopped at the same snap at 3 ns
-* steps, and tt sample 1 at 2 ns in an earlier form of this deck (the
-* clock from T0 - 195 ns). A clock period costs about 90 time steps
-* at trtol 1 (60 at 7), from the kit clock buffer's edges.
-tran 10p 5.99u 4.88u 2n uic
+* the search; points are kept from T0 - 120 ns on. At most 10 ns a step:
+* against 2 ns steps on six samples at tt, slow_hot and fast_cold the
+* figures moved by at most 0.032 mV, in 14% fewer iterations. The
+* comparator's latch regenerates in 4.8-13 ns; the earlier one, at
+* 1.0-2.6 ns, stopped runs at 3 and 5 ns steps where a long step landed it
+* on the wrong side (design notes, Comparator). Clock and code edges take
+* far shorter steps anyway.
+* XSPICE lowers trtol from 7 to 1 for the whole circuit once an A device
+* is in it, and it stays so. A clock period costs about 90 time steps at
+* trtol 1 (60 at 7), from the kit clock buffer's edges.
+tran 10p 5.99u 4.88u 10n uic
 let vd = v(outp) - v(outn)
 * VDDL as the corner sets it (the logic threshold is half of it)
 meas tran vlogic find v(vddl) at=4.95u

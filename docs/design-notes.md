@@ -245,6 +245,144 @@ or the model.
   0.115, 0.088; schematic 0.113, 0.127, 0.073, 0.115, 0.088 (tt,
   slow_cold, slow_hot, fast_cold, fast_hot), the same as gear gave where
   gear ran.
+- **The hysteresis snap (design review DR27): its cause.** S3's latch did
+  not switch in an instant. At the balanced operating point (vd = 0) the
+  differential half circuit of O3P and O3N holds 113 fF at tt (AC
+  admittance driven into both nodes at 10 MHz, scratch deck, schematic):
+  5 fF of estimated wire, about 20 fF of S4's gates (93 fF with M4P and M4N
+  at a tenth of their width), and the rest the cross pair's own gates, its
+  gate-drain overlap (which lies between O3P and O3N and so counts twice),
+  MHN's drain junction (2.5 fF), Q3N's collector and R3P. The cross pair's
+  gm exceeds the load's conductance by only 66 uS (gm R3 about 1.15), so
+  the latch regenerates with a time constant of 113 fF / 66 uS = 1.7 ns
+  (1.6 ns from the growth of a 20 ps kick):
+
+  | corner | gm - G | C | tau |
+  |---|---|---|---|
+  | tt | 66 uS | 113 fF | 1.7 ns |
+  | slow_cold | 117 uS | 115 fF | 1.0 ns |
+  | slow_hot | 41 uS | 109 fF | 2.6 ns |
+  | fast_cold | 60 uS | 116 fF | 1.9 ns |
+  | fast_hot | -20 uS | 110 fF | no latch |
+
+  The trouble is the solver's step against that time, not a speed beyond
+  the solver. Trapezoidal integration carries a growing mode e^(t/tau)
+  over a step h by the factor (1 + h/2tau)/(1 - h/2tau), which turns
+  negative once h exceeds 2 tau, so the step puts the latch on the wrong
+  side and the run collapses ("timestep too small" at whichever HBT the
+  solver names last). Near a trip point the state creeps, so the steps
+  reach their maximum just before the flip. Scratch copies of the cmp
+  deck (schematic, trapezoidal as the deck, only the maximum step and the
+  cell changed) follow that rule, and a faster latch does worse:
+
+  | S3 at tt | tau | 5 ns | 10 ns | 20 ns |
+  |---|---|---|---|---|
+  | old cell | 1.7 ns | ran | stopped at 502.6 ns (the 1 mV step) | |
+  | 50 fF more on O3P and O3N | 2.4 ns | | stopped at the upward trip | |
+  | 100 fF more | 3.2 ns | | stopped at the upward trip | |
+  | 200 fF more | 4.7 ns | | ran | |
+  | 300 fF more | 6.3 ns | | ran | stopped at the upward trip |
+  | 500 fF more | 9.3 ns | | ran | ran |
+  | 1 pF more | 17 ns | | | ran |
+  | MHP and MHN at w = 40 um | 0.8 ns | stopped at the upward trip | | |
+  | MHP and MHN at w = 80 um | shorter | stopped at the downward trip | | |
+  | no cross pair | none | | ran | |
+  | old cell, gear | 1.7 ns | | ran | |
+
+  The rule is not sharp: at 10 ns the old cell ran at slow_cold (tau
+  1.0 ns) and at fast_hot (no latch, also at 20 and 40 ns) and stopped at
+  fast_cold and slow_hot (KLU). A latch that regenerates in picoseconds
+  would need steps of tens of picoseconds at every flip of the cal deck's
+  light part. The mend goes the other way, to a regeneration slower than
+  half the longest step.
+- **The hysteresis snap: the fix.** RGP and RGN (20 kohm, rppd 0.5 by
+  38.46 um) feed the cross pair's gates from O3P and O3N. The gate nodes
+  (about 30 fF) put a second time constant into the loop, which then grows
+  at (gm R3 - 1)/(R3 C_O3 + RG C_G) instead of (gm R3 - 1)/(R3 C_O3). The
+  growth of a kick from the balanced point gives tau = 8.3 ns at tt,
+  4.8 ns at slow_cold, 12.9 ns at slow_hot and 9.4 ns at fast_cold
+  (scratch, schematic). RG carries no DC current, so every DC level, the
+  static hysteresis and the offset are those of the old cell: O3P, O3N,
+  E3, O2P and O2N agree within 0.1 mV in the cmp deck's operating point at
+  fast_hot (2.625 V) and slow_cold (2.375 V), with Q3P's VCE 1.03 V at
+  fast_hot and Q3N's VCB -0.072 V at slow_cold. MHP and MHN carry ad, pd,
+  as and ps as the PCell draws them (one 0.38 um drain stripe between two
+  0.34 um sources), which equal the kit's defaults for ng = 2, so their
+  junctions do not change. O3P and O3N carry 8 fF of estimated wire (about
+  50 um of Metal2 each, run as a pair) instead of 5 fF, and GP, GN, E3 and
+  EH 2 fF each. In the scratch cmp deck the new cell ran at 10 ns steps
+  at tt, slow_cold and fast_cold, and at 20 ns at slow_cold, slow_hot
+  (KLU), fast_cold and fast_hot, while tt stopped at 20 ns at the upward
+  trip. The cmp deck's hysteresis and resolve time grow because the slower
+  latch flips later near the trip, and the ramp adds 1 uV for every ns of
+  that delay at each trip point. resolve_ns stays under its 15 ns limit.
+  `signoff sim signoff/cutoffset_tia.toml cmp --corner C`, schematic, no
+  mismatch, old cell (commit ec59c7c) against the new:
+
+  | corner | resolve_ns | hyst_mv | offset_mv | idd_ma | s a run |
+  |---|---|---|---|---|---|
+  | tt | 6.37 / 7.94 | 0.099 / 0.137 | 0.0006 / 0.0009 | 0.828 / 0.828 | 32 / 32 |
+  | slow_cold | 7.31 / 8.68 | 0.132 / 0.164 | 0.0005 / 0.0007 | 0.816 / 0.816 | 29 / 29 |
+  | slow_hot | 7.51 / 9.81 | 0.100 / 0.145 | 0.0007 / 0.0012 | 0.818 / 0.818 | 489 / 48 |
+  | fast_cold | 5.45 / 6.72 | 0.075 / 0.109 | 0.0006 / 0.0007 | 0.840 / 0.840 | 31 / 30 |
+  | fast_hot | 5.77 / 7.83 | 0.026 / 0.054 | 0.0010 / 0.0011 | 0.840 / 0.840 | 32 / 38 |
+
+  With mismatch (`signoff sim ... cmp --corner tt --samples 6 -j 2`) the
+  old cell stopped sample 2 at the 1 mV step (502.7 ns, "timestep too
+  small") and the new cell ran all six: offset_mv -0.239 to 0.817,
+  hyst_mv 0.127 to 0.145, idd_ma 0.816 to 0.839 (old cell -0.250 to 0.802,
+  0.089 to 0.109, 0.815 to 0.840 on the five it ran). resolve_ns is
+  7.0-10.7 ns on five samples, but 19.5 ns on sample 6 (13.4 ns with the
+  old cell), whose 0.82 mV offset leaves the bench's 1 mV step less than
+  0.2 mV of overdrive, and near its trip point the slower latch takes
+  about 6 ns longer to leave its old state. The cal bench's figures
+  (Co-simulated calibration) show no cost of it.
+  At fast_hot neither cell has a latch (G exceeds gm by 20 uS at the
+  balanced point), so its hyst_mv is decision lag alone. The old cell's
+  489 s at slow_hot were 431 s of matrix factoring in the default sparse
+  solver (KLU took 19 s for the same run at 5 ns steps, scratch).
+- **The hbm deck's stops on the schematic are Q1's heating, not the
+  comparator.** The +1 kV run stops at slow_cold and slow_hot with either
+  comparator, each time when Q1's temperature rise reaches about 532 K,
+  where ngspice's temperature limiting receives a NaN from the kit's VBIC
+  card (the log reads "the temperature limiting function received NaN",
+  and the HBT named after "trouble with" is only the last one the solver
+  tried). With the
+  comparator taken out of rx_top the same run at slow_hot stops at
+  17.86 ns with Q1 at 532 K, now naming the post-amp's QCN; with Q1's
+  self-heating off (diagnosis only) the whole deck runs through there
+  (vin_peak_v 2.471, scratch copies of the run). The extracted tia_core
+  lets Q1 heat to 417-461 K, which is why the extracted runs complete.
+  `signoff sim signoff/cutoffset_tia.toml hbm --corner C --schematic`,
+  old cell / new cell:
+
+  | corner | vin_peak_v | ib_q1_peak_ma | q1_dtemp_peak | s a run |
+  |---|---|---|---|---|
+  | tt | 2.359 / 2.359 | 127.84 / 127.84 | 505.7 / 505.7 | 43 / 39 |
+  | slow_cold | stopped at 20.70 / 20.65 ns (+1 kV) | 127.96 / 127.96 | 531.8 / 531.5 at the stop | 21 / 21 |
+  | slow_hot | stopped at 17.93 / 17.91 ns (+1 kV) | 129.66 / 129.66 | 532.9 / 532.6 at the stop | 20 / 23 |
+  | fast_cold | 2.125 / 2.125 | 128.12 / 128.12 | 457.9 / 457.9 | 47 / 38 |
+  | fast_hot | 2.241 / 2.241 | 132.49 / 132.49 | 498.2 / 498.2 | 44 / 40 |
+
+  With tia_core and the sections extracted (`signoff sim ... hbm --corner
+  C`) both cells give tt 2.162 V, 114.69 mA, 416.9 K (68 s and 66 s) and
+  slow_hot 2.399 V, 114.67 mA, 461.1 K (68 s and 73 s).
+- **The startup deck runs through with the new cell**, with the same
+  settling. `signoff sim signoff/cutoffset_tia.toml startup --corner C`,
+  settle_us, old cell / new cell:
+
+  | corner | schematic | s a run | extracted | s a run |
+  |---|---|---|---|---|
+  | tt | 0.2114 / 0.2114 | 45 / 48 | 0.2117 / 0.2113 | 79 / 87 |
+  | slow_cold | 0.2576 / 0.2576 | 46 / 44 | 0.2576 / 0.2576 | 77 / 78 |
+  | slow_hot | 0.2236 / 0.2236 | 47 / 45 | 0.2239 / 0.2236 | 84 / 74 |
+  | fast_cold | 0.1761 / 0.1773 | 51 / 46 | 0.1772 / 0.1772 | 86 / 92 |
+  | fast_hot | 0.1593 / 0.1593 | 47 / 44 | 0.1593 / 0.1593 | 84 / 89 |
+
+  The ac deck finds its operating point at all five corners with the new
+  cell (`signoff sim signoff/cutoffset_tia.toml ac --corner C`, extracted:
+  zt_dbohm 72.35, 73.26, 71.22, 72.76 and 70.39 at tt, slow_cold,
+  slow_hot, fast_cold and fast_hot).
 
 ## PRBS7 and eye measurement (scripts/)
 
@@ -1005,6 +1143,45 @@ the other cells schematic), unless a line says otherwise.
   (slow_hot 5). Kept: trtol 1 and 2 ns steps; all 30 samples run through.
   The cause is the cell's snap, which the cmp deck also met on tt sample
   2; not mended, listed as cmp-snap in signoff/pending.
+- **The snap's settings freed: 10 ns steps and no gmin.** With the
+  comparator's slower latch (Comparator) the deck was run in scratch forms
+  (`rusage all` added, the maximum step and gmin changed) by `signoff sim
+  signoff/cutoffset_tia.toml cal --corner C --samples 6 -j 2`, tia_core
+  and the sections extracted; the old cell ran in a scratch clone of
+  commit ec59c7c. The 2 ns form keeps gmin 1e-11, the 5 and 10 ns forms
+  have none. Ranges over the six samples, with ngspice's mean time points
+  and iterations a run:
+
+  | corner, cell, step | complete | residual_mv | rate_shift_mv | offset_shift_mv | done_cycles | time points | iterations | s a run |
+  |---|---|---|---|---|---|---|---|---|
+  | tt, old, 2 ns | 6 of 6 | 0.018 to 2.541 | 0.021 to 0.604 | -1.179 to -0.107 | 33 | 11317 | 35958 | 155-217 |
+  | tt, new, 2 ns | 6 of 6 | 0.035 to 2.539 | 0.003 to 0.594 | -1.199 to -0.107 | 33 | 11242 | 35854 | 167-173 |
+  | tt, new, 5 ns | 6 of 6 | 0.035 to 2.538 | 0.003 to 0.593 | -1.190 to -0.102 | 33 | 9756 | 31945 | 142-151 |
+  | tt, new, 10 ns | 6 of 6 | 0.035 to 2.541 | 0.003 to 0.594 | -1.181 to -0.090 | 33 | 9352 | 30798 | 171-205 |
+  | tt, old, 5 ns | 5 of 6 (sample 1 stopped at T0 + 743 ns) | 0.018 to 2.540 | 0.021 to 0.602 | -1.177 to -0.106 | 33 | 9788 | 31921 | 180-218 |
+  | slow_hot, old, 2 ns | 6 of 6 | 0.030 to 1.344 | 3.086 to 3.855 | -0.999 to -0.164 | 33 | 10953 | 33710 | 148-181 |
+  | slow_hot, new, 2 ns | 6 of 6 | 0.032 to 1.343 | 3.092 to 3.842 | -1.002 to -0.170 | 33 | 10943 | 33859 | 157-175 |
+  | slow_hot, new, 5 ns | 6 of 6 | 0.032 to 1.343 | 3.113 to 3.874 | -1.000 to -0.171 | 33 | 9462 | 30409 | 137-147 |
+  | slow_hot, new, 10 ns | 6 of 6 | 0.032 to 1.343 | 3.114 to 3.874 | -0.996 to -0.163 | 33 | 9075 | 29336 | 158-172 |
+  | slow_hot, old, 5 ns | 6 of 6 | 0.030 to 1.343 | 3.114 to 3.830 | -0.997 to -0.166 | 33 | 9531 | 30460 | 134-225 |
+  | fast_cold, old, 2 ns | 6 of 6 | 0.719 to 1.906 | 1.120 to 1.667 | -1.107 to 0.316 | 33 | 11733 | 38309 | 183-205 |
+  | fast_cold, new, 2 ns | 6 of 6 | 0.713 to 1.912 | 1.107 to 1.637 | -1.111 to 0.312 | 33 | 11677 | 38214 | 184-189 |
+  | fast_cold, new, 5 ns | 6 of 6 | 0.713 to 1.912 | 1.102 to 1.645 | -1.108 to 0.316 | 33 | 10204 | 33871 | 159-190 |
+  | fast_cold, new, 10 ns | 6 of 6 | 0.713 to 1.912 | 1.102 to 1.645 | -1.097 to 0.312 | 33 | 9764 | 32650 | 159-200 |
+  | fast_cold, old, 5 ns | 6 of 6 | 0.719 to 1.906 | 1.119 to 1.687 | -1.106 to 0.316 | 33 | 10253 | 33980 | 131-218 |
+  | slow_cold, new, 10 ns | 6 of 6 | 0.337 to 2.007 | 1.663 to 2.526 | -1.339 to -0.612 | 33 | 9517 | 31106 | 125-142 |
+  | fast_hot, new, 10 ns | 6 of 6 | 0.405 to 2.808 | 0.524 to 1.033 | -0.833 to 0.207 | 33 | 9384 | 30816 | 109-125 |
+
+  Sample by sample against the new cell's 2 ns form, the 10 ns form moved
+  residual_mv by at most 0.002 mV, rate_shift_mv by 0.032 mV and
+  offset_shift_mv by 0.019 mV (the 5 ns form 0.0006, 0.032 and 0.008 mV),
+  with the same cal_code on every sample. The new cell against the old, both
+  at 2 ns, moved them by at most 0.019, 0.056 and 0.020 mV. The old cell at
+  5 ns stopped tt sample 1 in the light ("timestep too small" at
+  xrx.xcmp.xq3n). The deck now steps at most 10 ns with no gmin, 13-15%
+  fewer iterations than at 2 ns. Seconds follow the machine's load more
+  than the deck: the 10 ns runs shared the machine with other work and took
+  about as long as the 2 ns runs.
 - **A mean over a window with too few points failed**: `meas avg` of VDDL
   over 10 ns at 6 ns steps. Fix: `find ... at=`.
 - **Figures of the five six-sample runs:**

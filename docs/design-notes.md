@@ -379,6 +379,15 @@ or the model.
   | fast_cold | 0.1761 / 0.1773 | 51 / 46 | 0.1772 / 0.1772 | 86 / 92 |
   | fast_hot | 0.1593 / 0.1593 | 47 / 44 | 0.1593 / 0.1593 | 84 / 89 |
 
+  The same deck at 10 ns steps instead of 2 ns (the earlier comparator
+  stopped fast_cold there, CI time with the 25 Gb/s mode) ran at all ten,
+  with settle_us 0.2052, 0.2553, 0.2190, 0.1748 and 0.1546 on the schematic
+  and 0.2051, 0.2582, 0.2218, 0.1743 and 0.1502 extracted (tt, slow_cold,
+  slow_hot, fast_cold, fast_hot), at most 0.0091 us from the 2 ns runs, in
+  12-13 s and 22-24 s a run. The deck now steps at most 10 ns. With gear
+  (2 ns), which stopped slow_cold before, slow_cold and fast_cold ran on
+  the schematic (settle_us 0.2565 and 0.1763).
+
   The ac deck finds its operating point at all five corners with the new
   cell (`signoff sim signoff/cutoffset_tia.toml ac --corner C`, extracted:
   zt_dbohm 72.35, 73.26, 71.22, 72.76 and 70.39 at tt, slow_cold,

@@ -391,7 +391,9 @@ or the model.
   The ac deck finds its operating point at all five corners with the new
   cell (`signoff sim signoff/cutoffset_tia.toml ac --corner C`, extracted:
   zt_dbohm 72.35, 73.26, 71.22, 72.76 and 70.39 at tt, slow_cold,
-  slow_hot, fast_cold and fast_hot).
+  slow_hot, fast_cold and fast_hot). The eye deck at tt (`signoff sim ...
+  eye --corner tt`, extracted) gives eye_mv 197.38 with the old cell and
+  197.31 with the new, vce_max_v 1.3252 with both, in 393 s and 389 s.
 
 ## PRBS7 and eye measurement (scripts/)
 

@@ -210,10 +210,11 @@ C {lab_pin.sym} 1000 270 0 0 {name=l161 lab=O3P}
 C {lab_pin.sym} 1000 330 0 0 {name=l162 lab=GP}
 T {20 kohm into the cross pair's gates
 (about 30 fF): the latch regenerates in
-(R3 C_O3 + RG C_G)/(gm R3 - 1), 9 ns at tt
-and 5 ns at slow_cold, so that a solver's
-step of up to 10 ns cannot jump across a
-flip; no DC current, so no offset} 960 360 0 0 0.15 0.15 {}
+(R3 C_O3 + RG C_G)/(gm R3 - 1), 8.3 ns at
+tt and 4.8 ns at slow_cold, so that a
+solver's step of up to 10 ns does not land
+it on the wrong side; no DC current, so
+no offset (design notes)} 960 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=RGN w=0.5e-6 l=38.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 270 0 0 {name=l163 lab=O3N}
 C {lab_pin.sym} 1200 330 0 0 {name=l164 lab=GN}

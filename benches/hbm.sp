@@ -52,7 +52,10 @@ save v(pad) v(vdd) v(xrx.xtia.tia_in) @q.xrx.xtia.xq1.qnpn13g2[ib] v(xrx.xtia.xq
 let complete = 1
 
 * --- +1 kV
-tran 50p 400n 0 0.2n uic
+* at most 0.5 ns a step: against 0.2 ns, vin_peak_v moved by 0.3 mV and
+* ib_q1_peak_ma by 0.03 mA at tt and slow_hot (design notes, CI within
+* its bound)
+tran 50p 400n 0 0.5n uic
 let tend = time[length(time)-1]
 if tend < 0.999*$tstop
   let stopns = tend*1e9
@@ -74,7 +77,7 @@ set complete_pos = "$&complete"
 alterparam vhbm=-1000
 reset
 save v(pad) v(vdd) v(xrx.xtia.tia_in) @q.xrx.xtia.xq1.qnpn13g2[ib] v(xrx.xtia.xq1.t)
-tran 50p 400n 0 0.2n uic
+tran 50p 400n 0 0.5n uic
 let complete = $complete_pos
 let tend = time[length(time)-1]
 if tend < 0.999*$tstop

@@ -6,8 +6,10 @@
 * kit standard cells at VDDL (sg13g2_stdcell): the code and DONE leave the
 * co-simulation through dac bridges into sg13g2_buf_1, whose outputs drive
 * the level shifters' inputs D5..D0; CMP reaches it through sg13g2_buf_1 and
-* an adc bridge; the clock and RST_N are sources with finite edges behind a
-* source resistance into kit buffers, then adc bridges. Every adc bridge has
+* an adc bridge; RST_N is a source with a finite edge behind a source
+* resistance into a kit buffer, the clock a source with finite edges behind
+* a source resistance into cal_fsm's clock pins, each then an adc bridge.
+* Every adc bridge has
 * its two thresholds at VDDL/2 (no undefined band: design review DR8).
 *
 * Laser dark, a power-up to the operating point (supplies ramped in 2 us),
@@ -32,7 +34,7 @@
 *   dac_spare_mv       min(-dac_low_mv, dac_high_mv) - dac_step_mv: the code
 *                      that cancels the offset lies inside the range with a
 *                      step to spare when this is >= 0 (design review DR5)
-*   done_cycles        rising edges of CLK (the kit clock buffer's output)
+*   done_cycles        rising edges of CLK (at cal_fsm's clock pins)
 *                      after RST_N's release (the kit buffer's output
 *                      crossing VDDL/2) up to and including the one that
 *                      raised DONE (its kit buffer's output crossing VDDL/2)
@@ -57,8 +59,8 @@
 .include spice/rx_top.spice
 * The kit's standard cells, found through PDK_ROOT (ngspice expands it) for
 * hand runs. signoff drops this include and supplies the cells itself (a
-* run's run.sp has no such line, and its cells.spice holds sg13g2_buf_1 and
-* sg13g2_buf_2 as the kit's netlist gives them).
+* run's run.sp has no such line, and its cells.spice holds sg13g2_buf_1 as
+* the kit's netlist gives it).
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * The receiver powers up in the deck itself: supplies, the bench reference
 * and the photodiode's cathode ramp from 0 in 2 us (uic), and the bench
@@ -81,8 +83,11 @@ rload outp outn 100
 ipd vpd pad pwl(0 0 {t0+460n} 0 {t0+460.1n} 25u)
 xrx pad outp outn cmp d5 d4 d3 d2 d1 d0 rate iref vdd vddl 0 rx_top
 
-* --- clock and reset: sources with finite edges behind a source resistance,
-* into kit buffers at VDDL. 100 MHz, 100 ps edges, 50 ohm (a clock line
+* --- clock and reset: sources with finite edges behind a source resistance.
+* The clock drives cal_fsm's clock pins alone, with no kit buffer between:
+* the buffer's two edges a period cost 85 of the search's 126 time points
+* a period and touched no figure (design notes, CI within its bound).
+* 100 MHz, 100 ps edges, 50 ohm (a clock line
 * from a 50 ohm driver). It runs for 41 periods from T0 - 25 ns: four
 * rising edges in reset, none within 5 ns of RST_N's release, the last at
 * T0 + 375 ns (DONE + 30 ns). In the light part the logic only holds its
@@ -92,8 +97,7 @@ xrx pad outp outn cmp d5 d4 d3 d2 d1 d0 rate iref vdd vddl 0 rx_top
 * kit's typical Liberty) and about 2 fF a reset pin, as the kit's
 * wire-load capacitor.
 vclk clks 0 pulse(0 {vddl} {t0-25n} 100p 100p 4.9n 10n 41)
-rclk clks clka 50
-xbclk clk clka vddl 0 sg13g2_buf_2
+rclk clks clk 50
 xcclk clk 0 cparasitic c=48f
 * RST_N: low through the power-up, released at T0 + 20 ns (100 ps edge),
 * from a logic driver's 300 ohm. The co-simulation sees no falling edge of
@@ -175,7 +179,7 @@ save v(outp) v(outn) v(clk) v(rstn) v(done) v(vddl) v(rate)
 * far shorter steps anyway.
 * XSPICE lowers trtol from 7 to 1 for the whole circuit once an A device
 * is in it, and it stays so. A clock period costs about 90 time steps at
-* trtol 1 (60 at 7), from the kit clock buffer's edges.
+* trtol 1 (60 at 7), from the clock's edges.
 tran 10p 5.99u 4.88u 10n uic
 let vd = v(outp) - v(outn)
 * VDDL as the corner sets it (the logic threshold is half of it)
@@ -205,7 +209,7 @@ meas tran vhigh avg vd from=4.965u to=4.980u
 * RST_N's release and DONE's rise at the kit buffers' outputs
 meas tran trst when v(rstn)=$&vth rise=1
 meas tran tdone when v(done)=$&vth rise=1
-* rising edges of CLK (the kit buffer's output) in (trst, tdone]: a point
+* rising edges of CLK in (trst, tdone]: a point
 * is high above VDDL/2; an edge is a high point after a low one
 let clkhi = v(clk) gt vth
 let nlast = length(clkhi) - 1

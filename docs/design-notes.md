@@ -2412,3 +2412,61 @@ of power_mw or vce_max_v, for 9% and 24% fewer iterations. The 25 Gb/s
 eye is not as forgiving: at 2 ps eye_mv read 98.19 mV at tt and
 24.13 mV at slow_hot against 102.24 and 28.40 at 1 ps (118 s against
 177 s a run at tt), so eye25 keeps 1 ps.
+
+### The hbm deck's maximum step
+
+Scratch copies of the hbm deck's run folders (merged cells, commit
+04f33cf), with only the maximum step changed:
+
+| step | vin_peak_pos_v tt | vin_peak_neg_v tt | ib_q1_peak_pos_ma tt | vin_peak_pos_v slow_hot | vin_peak_neg_v slow_hot | q1_dtemp_peak slow_hot | seconds tt |
+|---|---|---|---|---|---|---|---|
+| 0.2 ns (before) | 2.16171 | 2.01223 | 114.692 | 2.39898 | 2.14252 | 461.10 | 37 |
+| 0.5 ns | 2.16195 | 2.01256 | 114.719 | 2.39927 | 2.14285 | 461.23 | 19 |
+| 1 ns | 2.16235 | 2.01359 | 114.756 | 2.39946 | 2.14398 | 461.42 | 30 |
+
+The deck takes 0.5 ns: the voltages move by 0.3 mV and Q1's current by
+0.03 mA (the 1 ns run's seconds were taken on a busier machine).
+
+### The cal deck's settings and the clock
+
+With the comparator's slower latch (Comparator, above) the cal deck steps
+at most 10 ns with no gmin at XSPICE's trtol of 1. Other settings tried,
+on the merged cells with that comparator (`signoff sim` on scratch
+clones; iterations from `rusage`):
+
+| form | samples that ran through | largest change against 2 ns, trtol 1 (mV) | iterations at tt |
+|---|---|---|---|
+| 2 ns, trtol 1, gmin 1e-11 (reference) | 6 of 6 at tt | | 34965-36577 |
+| 5 ns, trtol 7 (`set xtrtol=7` before `tran`), no gmin | 28 of 30: slow_hot samples 2 and 3 stopped at T0 - 45 ns, where the code steps from 000000 to 111111 ("timestep too small" at xrx.xcmp.xq3n) | 0.030 (rate_shift_mv, tt sample 4) | 20457-21266 |
+| 10 ns, trtol 7, no gmin | 2 of 6 at tt: four stopped in the power-up (xq3n, 2.2 us) | | |
+| 10 ns, trtol 1, no gmin (kept) | 30 of 30 | 0.032 | 29898-31657 |
+| 10 ns, trtol 1, reltol 1e-3, no clock buffer | stopped at tt (nominal) | | |
+
+trtol 7 would save another 30% of the iterations but stops on two of the
+30 samples. A diagnosis copy of slow_hot sample 2 (5 ns, trtol 7) ran
+through with the self-heating of S2's pair and followers (QEP, QEN, Q2P,
+Q2N) off, and stopped with it off in S3 alone or in S1 alone, so the
+remaining stop is the kit's self-heated npn13G2 meeting a Newton step in
+S2 when the code swings the comparator's input by 130 mV (the NaN that
+op-mismatch traces, Operating point). Not mended; trtol stays at 1.
+
+The profile pointed at the clock: 85 of the search's 126 time points a
+period lay within 0.5 ns of its two edges, at the kit buffer (sg13g2_buf_2)
+that stood between the 50 ohm source and the adc bridge. The clock
+drives nothing of the receiver, only cal_fsm's clock pins (48 fF), so it
+now reaches the bridge from its 50 ohm source and that load alone. At tt
+(nominal, merged cells, 10 ns, trtol 1) the run took 22,583 iterations
+against 30,211 with the buffer, with offset_pre_mv and dac_step_mv
+unchanged, residual_mv 1.97683 against 1.97741, residual_light_mv
+2.52913 against 2.51477, offset_shift_mv -0.5523 against -0.5374 and
+rate_shift_mv 0.26005 against 0.26029.
+
+The same run cut at each phase's end (iterations): supply ramps 3,470,
+settling 1,745, bench sequence 3,656, search 9,056, after DONE 2,696,
+light 1,960. A clock period of the search still costs about 91 points,
+30 at each edge of the 50 ohm source into the bridge and 13 where the new
+code reaches the DAC.
+
+The power-up stays: starting the run at its dark operating point needs
+that operating point on every sample, which op-mismatch still lacks, and
+its 5,215 iterations at 10 ns are a quarter of the run.

@@ -2445,7 +2445,8 @@ clones; iterations from `rusage`):
 trtol 7 would save another 30% of the iterations but stops on two of the
 30 samples. A diagnosis copy of slow_hot sample 2 (5 ns, trtol 7) ran
 through with the self-heating of S2's pair and followers (QEP, QEN, Q2P,
-Q2N) off, and stopped with it off in S3 alone or in S1 alone, so the
+Q2N) off, and stopped with it off in S3 alone or in S1 alone (and, with
+it off in every comparator HBT, at the post-amp's cascode QCN), so the
 remaining stop is the kit's self-heated npn13G2 meeting a Newton step in
 S2 when the code swings the comparator's input by 130 mV (the NaN that
 op-mismatch traces, Operating point). Not mended; trtol stays at 1.

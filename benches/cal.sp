@@ -170,17 +170,17 @@ save v(outp) v(outn) v(clk) v(rstn) v(done) v(vddl) v(rate)
 + v(xrx.ctp) v(xrx.ctn) v(xrx.ref) v(xrx.sig)
 + v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 * one transient from zero (uic): the power-up, then the bench sequence and
-* the search; points are kept from T0 - 120 ns on. At most 10 ns a step:
-* against 2 ns steps on six samples at tt, slow_hot and fast_cold the
-* figures moved by at most 0.032 mV, in 14% fewer iterations. The
-* comparator's latch regenerates in 4.8-13 ns; the earlier one, at
-* 1.0-2.6 ns, stopped runs at 3 and 5 ns steps where a long step landed it
-* on the wrong side (design notes, Comparator). Clock and code edges take
-* far shorter steps anyway.
+* the search; points are kept from T0 - 120 ns on. At most 5 ns a step,
+* half the fastest regeneration time of the comparator's latch (4.8 ns at
+* slow_cold): a longer step can land it on the wrong side, and at 10 ns
+* slow_cold sample 4 stopped in the power-up. Against 2 ns steps on six
+* samples at tt, slow_hot and fast_cold the figures moved by at most
+* 0.032 mV (design notes, Comparator). Clock and code edges take far
+* shorter steps anyway.
 * XSPICE lowers trtol from 7 to 1 for the whole circuit once an A device
 * is in it, and it stays so. A clock period costs about 90 time steps at
 * trtol 1 (60 at 7), from the clock's edges.
-tran 10p 5.99u 4.88u 10n uic
+tran 10p 5.99u 4.88u 5n uic
 let vd = v(outp) - v(outn)
 * VDDL as the corner sets it (the logic threshold is half of it)
 meas tran vlogic find v(vddl) at=4.95u

@@ -26,11 +26,13 @@ xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
 .option reltol=1e-4 klu
 .control
 save v(outp) v(outn) vdd#branch vddl#branch
-* at most 10 ns a step: settle_us within 0.01 us of 2 ns steps at all five
-* corners, extracted and schematic, in about a quarter of the time. The
-* earlier comparator stopped fast_cold at this step (design notes,
-* Comparator).
-tran 1n 13u 0 10n uic
+* at most 5 ns a step, half the fastest regeneration time of the
+* comparator's latch, as in the cal deck: at 10 ns settle_us stayed within
+* 0.01 us of 2 ns steps at all five corners, extracted and schematic, but
+* slow_cold is the corner where a 10 ns step can land the latch on the
+* wrong side. The earlier comparator stopped fast_cold at 10 ns (design
+* notes, Comparator).
+tran 1n 13u 0 5n uic
 let idd = -(vdd#branch + vddl#branch)
 let vd = v(outp) - v(outn)
 meas tran ifin avg idd from=12.5u to=13u

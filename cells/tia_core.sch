@@ -7,7 +7,7 @@ E {}
 T {tia_core: npn13G2 shunt-feedback TIA. Q1 (common emitter) with cascode Q1C into RC; Q2 follows X;
 OUT joins FB outside the cell (rx_top), so that a bench can open the loop there;
 FB -> RLS (bypassed by CLS) -> TAP -> RF -> TIA_IN closes the loop. MB, an hv PMOS bleed into the cascode
-emitter, carries most of Ic1 so that RC sets the loop gain with little DC drop (DR1).
+emitter through R_MBD, carries most of Ic1 so that RC sets the loop gain with little DC drop (DR1).
 DC at tt: TIA_IN = TAP = 0.84 V, X = 1.94 V, OUT = 1.12 V; Ic1 3.9 mA (bleed 1.9), Q2 1.9 mA.
 Drawn by layout/tia_core.py: its wire loads come from the extracted layout (no estimates here).} 0 -500 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -300 0 0 {name=p1 lab=IN}
@@ -42,8 +42,19 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 700 100 0 0 {name=MB l=0.5u w=300u ng=30 m=1 mode
 T {bleed 1.9 mA: short L keeps its drain capacitance on C1 small} 660 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 70 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 680 100 0 0 {name=l12 lab=VBP}
-C {lab_pin.sym} 720 130 0 0 {name=l13 lab=C1}
+C {lab_pin.sym} 720 130 0 0 {name=l13 lab=MBD}
 C {lab_pin.sym} 720 100 0 0 {name=l14 lab=VDD}
+C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RMBD w=4e-6 l=4.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R_MBD 300 ohm in MB's drain (0.57 V at 1.9 mA): with it the solver reaches the
+operating point where it failed (noise at tt, three planted faults); found by trial,
+its mechanism not shown (design notes, The operating point)} 660 350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 270 0 0 {name=l37 lab=MBD}
+C {lab_pin.sym} 700 330 0 0 {name=l38 lab=C1}
+C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=CMBD model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {C_MBD 2 pF across R_MBD (corner 0.27 GHz): without it the
+bandwidth fell 0.15 GHz and hf25 0.6 dB} 860 350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 270 0 0 {name=l39 lab=C1}
+C {lab_pin.sym} 900 330 0 0 {name=l40 lab=MBD}
 C {sg13g2_pr/rppd.sym} 900 100 0 0 {name=RC w=4e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RC 270 ohm: loop gain about 17 (24.7 dB at 100 MHz, tt) with Q1's gm} 860 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 70 0 0 {name=l15 lab=VDD}

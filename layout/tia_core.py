@@ -6,7 +6,9 @@ its drain bus, which is the TAP trunk (Metal2); the input row right under
 Q1's base strip: R_IN, RF and C_F (TIA_IN is three short Metal1 straps
 into the base strip); the HBT row Q1 | Q1C | Q2, side by side, C1 and X
 each joined in the gap between two HBTs; MB (the bleed into C1) above Q1
-with its ntap bus (VDD); RC above the second gap, RC2 above Q2, R_LS on
+with its ntap bus (VDD), R_MBD on its right and C_MBD above it (C1 runs
+to both under MB's drain bus on Metal2, and up the left edge to C_MBD's
+upper plate); RC above the second gap, RC2 above Q2, R_LS on
 the end of the TAP trunk; CC2 above, CLS (the level-shift bypass) on the
 right.
 Ports are labelled on metal: IN, OUT, FB, VDD, VSS, VBCAS, VBN, VBP.
@@ -32,6 +34,8 @@ CLS_W, CLS_N = 74.0, 4         # level-shift bypass: 4 cmim in a row, 33 pF
 NX = 8                         # emitters of Q1, Q1C and Q2
 MB_W, MB_L, MB_NG = 300.0, 0.5, 30   # bleed (pmosHV)
 MT_W, MT_L, MT_NG = 400.0, 1.0, 40   # TAP sink (nmosHV)
+RMBD_W, RMBD_L = 4.0, 4.5      # MB's drain resistor (rppd), right of MB
+CMBD_W = 36.5                  # its bypass (cmim, square), above MB
 
 c = C.Cell("tia_core")
 
@@ -129,7 +133,19 @@ c.box("Metal2", g1[0], qy + E_Y[0], q1cx + 0.0, qy + E_Y[1])
 mbx = q1x - 2.5
 mby = qy + NB[3] + 0.5 + 2.1 + 0.62
 mb = c.mos("pmosHV", MB_W, MB_L, MB_NG, mbx, mby, bar="below", tap="ntap1")
-c.box("Metal2", g1[0], qy + E_Y[0], g1[1], mb["drain"][3])
+c1y = (qy + NB[3] + 0.17, mb["drain"][1] - 0.45)     # C1's run under the drain bus
+c.box("Metal2", g1[0], qy + E_Y[0], g1[1], c1y[1])
+# R_MBD right of MB: lower end on C1's run, upper end to the drain bus (MBD)
+rm_x = mb["extent"][2] + 1.75
+rm_b, rm_t = rppd(RMBD_W, RMBD_L, rm_x, c1y[1] + 0.6)   # pSD clear of Q1C
+c.box("Metal2", g1[0], c1y[0], rm_b[2], c1y[1])
+c.box("Metal2", rm_b[0], c1y[0], rm_b[2], rm_b[3])
+c.via_stack("Metal1", "Metal2", *rm_b)
+d = mb["drain"]
+mv = (d[2] + 0.07, d[2] + 0.87)                      # MBD up MB's right side
+c.box("Metal2", d[2] - 0.5, d[1], mv[1], d[3])
+c.via_stack("Metal1", "Metal2", *rm_t)
+c.box("Metal2", mv[0], rm_t[1], rm_t[2], rm_t[3])
 c.label("Metal1", "VBP", mb["gate"][0] + 1.0, (mb["gate"][1] + mb["gate"][3]) / 2, w=0.5, h=0.2)
 vdd = mb["source"]                            # VDD, Metal1 over the ntap
 c.label("Metal1", "VDD", vdd[0] + 1.0, (vdd[1] + vdd[3]) / 2, w=0.5, h=0.5)
@@ -191,6 +207,26 @@ c.box("Metal5", *v5)
 c.via_stack("Metal3", "Metal5", v5[0], v5[1], v5[0] + 1.5, v5[3])
 c.box("Metal3", rail[0], v5[1], v5[0] + 1.5, v5[3])
 c.box("Metal3", rail[0], rail[1], rail[2], v5[3])
+
+# ---- C_MBD above MB, left of CC2: lower plate (Metal5) MBD, upper plate
+# (TopMetal1) C1 --------------------------------------------------------------
+cm_x = cc_m5[0] - 0.6 - 0.6 - CMBD_W
+cm_y = v5[3] + 0.6 + 0.6
+cm_m5, cm_tm = cmim(CMBD_W, cm_x, cm_y)
+# MBD: on up MB's right side, left under the VSS run to a stack, Metal5 up
+s5 = (cm_m5[2] - 5.0, v5[1] - 0.27 - 1.5, cm_m5[2] - 3.4, v5[1] - 0.27)
+c.box("Metal2", mv[0], d[1], mv[1], s5[3])
+c.box("Metal2", s5[0], s5[1], mv[1], s5[3])
+c.via_stack("Metal2", "Metal5", *s5)
+c.box("Metal5", s5[0], s5[1], s5[2], cm_m5[1] + 0.5)
+# C1: its run on left past the VSS rail, up the edge to a TopMetal1 stack
+ex = (rail[0] - 4.0, rail[0] - 3.0)
+c.box("Metal2", ex[0], c1y[0], g1[0], c1y[1])
+t1 = (ex[0], cm_m5[1] - 1.64, ex[0] + 1.64, cm_m5[1])
+c.box("Metal2", ex[0], c1y[0], ex[1], t1[3])
+c.via_stack("Metal2", "TopMetal1", *t1)
+c.box("TopMetal1", t1[0], t1[1], cm_tm[0] + 1.64, t1[3])
+c.box("TopMetal1", cm_tm[0], t1[1], cm_tm[0] + 1.64, cm_tm[1] + 1.64)
 
 # ---- R_LS at the right end of the TAP trunk, CLS on the right --------------
 ls_x = trunk[2] - RLS_W - 0.5

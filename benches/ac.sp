@@ -26,8 +26,9 @@ ipd vpd pad dc 25u ac 1
 * CMP drives one logic input: 5 fF of gate and wire
 ccmp cmp 0 5f
 xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
-* KLU as the linear solver (design notes, CI time with the 25 Gb/s mode)
-.option klu
+* Sparse, ngspice's default solver, as the noise deck: with KLU the operating
+* point at tt failed, nominal and with RF's w and l exchanged, where Sparse
+* converges (design notes, The operating point: the bleed's resistor)
 .control
 op
 ac dec 100 1e7 3e10

@@ -11,12 +11,18 @@ class LedgerError(Exception):
     pass
 
 
-def run_seconds(folder):
+# A deck's run writes run.log (ngspice's log) after its command line
+# run.log.cmd; a command bench (the model, the logic, the flow) writes
+# command.log after command.log.cmd.
+LOGS = ("run.log", "command.log")
+
+
+def run_seconds(folder, log):
     # a run starts when signoff writes its command line and ends with the
     # last file it or its post script writes
-    start = folder / "run.log.cmd"
-    if not (folder / "run.log").is_file():
-        raise LedgerError(f"{folder}: no run.log")
+    start = folder / f"{log}.cmd"
+    if not (folder / log).is_file():
+        raise LedgerError(f"{folder}: no {log}")
     stamps = [p.stat().st_mtime for p in folder.rglob("*") if p.is_file() and not p.is_symlink()]
     return max(stamps) - start.stat().st_mtime
 
@@ -39,14 +45,15 @@ def configuration(root):
         raise LedgerError(f"{report}: unreadable ({error})") from None
 
     rows = defaultdict(lambda: [0, 0.0])
-    runs = [(root / "spec", "", cmd.parent) for cmd in (root / "spec").rglob("run.log.cmd")]
-    for fault in sorted((root / "faults").glob("*/run/spec")):
-        name = fault.parent.parent.name
-        runs += [(fault, f"fault {name}: ", cmd.parent) for cmd in fault.rglob("run.log.cmd")]
-    for spec, prefix, folder in runs:
-        row = rows[prefix + run_bench(folder, spec)]
-        row[0] += 1
-        row[1] += run_seconds(folder)
+    specs = [(root / "spec", "")]
+    specs += [(fault, f"fault {fault.parent.parent.name}: ")
+              for fault in sorted((root / "faults").glob("*/run/spec"))]
+    for spec, prefix in specs:
+        for log in LOGS:
+            for cmd in spec.rglob(f"{log}.cmd"):
+                row = rows[prefix + run_bench(cmd.parent, spec)]
+                row[0] += 1
+                row[1] += run_seconds(cmd.parent, log)
 
     # checks that run no deck (drc, lvs, pex, the faults' builds): their
     # wall seconds, on one core

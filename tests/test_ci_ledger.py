@@ -7,14 +7,14 @@ import pytest
 import ci_ledger as cl
 
 
-def run_folder(path, begin, end, post=None):
+def run_folder(path, begin, end, post=None, log="run.log"):
     path.mkdir(parents=True)
-    (path / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    (path / f"{log}.cmd").write_text("ngspice -b run.sp\n")
     (path / "run.sp").write_text("* deck\n")
-    (path / "run.log").write_text("x = 1\n")
-    os.utime(path / "run.log.cmd", (begin, begin))
+    (path / log).write_text("x = 1\n")
+    os.utime(path / f"{log}.cmd", (begin, begin))
     os.utime(path / "run.sp", (begin, begin))
-    os.utime(path / "run.log", (end, end))
+    os.utime(path / log, (end, end))
     if post is not None:
         (path / "eye.dat").write_text("0 0\n")
         os.utime(path / "eye.dat", (post, post))
@@ -94,3 +94,29 @@ def test_no_runs_fails(tmp_path):
     configuration(tmp_path / "rx")
     with pytest.raises(cl.LedgerError, match="no bench run"):
         cl.ledger([tmp_path / "rx"])
+
+
+def test_command_benches_count(tmp_path):
+    # the model, the logic and the flow write command.log, not run.log
+    root = tmp_path / "rx"
+    configuration(root)
+    t = 3.0e9
+    run_folder(root / "spec/ac/tt", t, t + 10)
+    run_folder(root / "spec/logic/tt", t, t + 25, log="command.log")
+    run_folder(root / "spec/flow/tt", t, t + 70, log="command.log")
+    run_folder(root / "faults/keep/run/spec/logic/tt", t, t + 5, log="command.log")
+    rows = cl.ledger([root])["rx"]
+    assert rows["logic"] == [1, pytest.approx(25.0)]
+    assert rows["flow"] == [1, pytest.approx(70.0)]
+    assert rows["fault keep: logic"] == [1, pytest.approx(5.0)]
+    _, total = cl.render(cl.ledger([root]))
+    assert total == pytest.approx(10.0 + 25.0 + 70.0 + 5.0 + 7.0)
+
+
+def test_command_without_log_fails(tmp_path):
+    root = tmp_path / "rx"
+    configuration(root)
+    run_folder(root / "spec/logic/tt", 0, 1, log="command.log")
+    (root / "spec/logic/tt/command.log").unlink()
+    with pytest.raises(cl.LedgerError, match="no command.log"):
+        cl.ledger([root])

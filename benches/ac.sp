@@ -28,7 +28,7 @@ ccmp cmp 0 5f
 xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
 * Sparse, ngspice's default solver, as the noise deck: with KLU the operating
 * point at tt failed, nominal and with RF's w and l exchanged, where Sparse
-* converges (design notes, The operating point: the bleed's resistor)
+* converges (design notes, Operating point: The bleed's resistor)
 .control
 op
 ac dec 100 1e7 3e10

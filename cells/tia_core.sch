@@ -45,9 +45,10 @@ C {lab_pin.sym} 680 100 0 0 {name=l12 lab=VBP}
 C {lab_pin.sym} 720 130 0 0 {name=l13 lab=MBD}
 C {lab_pin.sym} 720 100 0 0 {name=l14 lab=VDD}
 C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RMBD w=4e-6 l=4.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {R_MBD 300 ohm in MB's drain (0.57 V at 1.9 mA): with it the solver reaches the
-operating point where it failed (noise at tt, three planted faults); found by trial,
-its mechanism not shown (design notes, The operating point)} 660 350 0 0 0.2 0.2 {}
+T {R_MBD 300 ohm in MB's drain (0.57 V at 1.9 mA; MB's VSD 0.86 V at slow_cold): caps
+MB's current near 5.5 mA when the solver's gmin steps pull VBP down, where MB flooded Q1
+into thermal runaway; every operating point then converges, samples too
+(design notes, Operating point: The bleed's resistor)} 660 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 270 0 0 {name=l37 lab=MBD}
 C {lab_pin.sym} 700 330 0 0 {name=l38 lab=C1}
 C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=CMBD model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}

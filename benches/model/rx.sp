@@ -12,8 +12,7 @@
 ipd vpd pad dc @IDC@ ac 1
 ccmp cmp 0 5f
 xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
-* KLU, as the ac deck
-.option klu
+* Sparse, as the ac deck (design notes, Operating point: The bleed's resistor)
 .control
 op
 ac lin 1 1e8 1e8

@@ -273,6 +273,62 @@ or the model.
   The cal deck was not started from its dark operating point, since that
   operating point is not yet found on every sample.
 
+### The bleed's resistor (op-mismatch)
+
+- **The mend in the circuit: R_MBD in MB's drain.** R_MBD (rppd 4 by
+  4.5 um, about 300 ohm) lies between MB's drain (MBD) and C1, and C_MBD
+  (cmim 36.5 um, 2 pF) across it. Whatever VBP does while the solver
+  searches, MB can now push at most (VDD - V(C1)) / R_MBD, about 5.5 mA
+  at tt, into C1, where the gmin fold above let it flood Q1 with tens of
+  mA. At the operating point it drops 0.57-0.60 V at 1.9 mA, and MB stays
+  in saturation: VSD 0.86 V against VSG 1.12 V at slow_cold (2.375 V),
+  1.06 against 1.05 at tt, 1.30 against 0.97 at fast_hot (op-only copies
+  of the ac deck, tia_core and the sections extracted). The mechanism is
+  the one the diagnosis above points at; that the resistor works through
+  it is an inference from the runs below, not a measurement of the
+  stepping.
+- **First, an ideal 300 ohm with an ideal 2 pF across it** (a scratch
+  copy of the merged tia_core netlist, commit 5fedd74): every deck that
+  had failed converged (noise and noise25 at tt, the faulted receivers of
+  postamp_tail_width_slip at slow_cold, cf_decimal_slip at fast_cold and
+  rf_w_l_swapped at tt, zt 52.63 dBohm), and ac, ac25, noise, noise25 and
+  loop at five corners; zt -0.003 dB, bw +0.01 GHz, noise -0.0002 uA,
+  hf25 -2.586 dB at tt (-2.577 before) and -9.063 at slow_hot (-8.995),
+  phase margin -0.1 deg. Without the capacitor bw fell 0.15 GHz and hf25
+  at tt to -3.20 dB, so C_MBD stays; 150 ohm did not mend the failing
+  decks. The ac deck with six samples at five corners converged on 31 of
+  35 with KLU.
+- **Drawn and extracted** (commit 14e8ed6; R_MBD right of MB, C_MBD above
+  it, DRC 0, LVS match): op-only copies of ac, ac25, noise, noise25,
+  loop, eye and eye25 at five corners converged on 34 of 35, and ac at tt
+  failed (NaN from the first iteration, then gmin and source stepping and
+  the transient op), as did rf_w_l_swapped at tt. Both are decks on KLU;
+  the same two decks on Sparse converged (zt 72.35 and 52.63 dBohm at
+  tt, 20 s and 12 s), and so did the noise deck at tt, which differs from
+  the ac deck only in its solver. An ideal 300 ohm in
+  place of the drawn R_MBD in the failing KLU deck failed too; an R_MBD
+  of about 600 ohm (9 um) converged there, but would leave MB about
+  0.3 V of VSD at the slow corners, below its overdrive (estimate), so it
+  is not taken.
+- **The ac deck on Sparse** (benches/ac.sp; KLU stays in ac25, whose
+  decks all converged): `signoff sim signoff/cutoffset_tia.toml ac
+  --corner tt,fast_cold --samples 6` converged on 14 of 14 (tt sample 3
+  in 122 s, the rest 8-25 s) and `--corner slow_cold,slow_hot,fast_hot
+  --samples 6` on 21 of 21 (6-25 s): 35 of 35 at five corners, zt
+  70.04-73.58 dBohm over them. The dark operating point (the ac deck at
+  0 uA, op-only) converged at five corners (2-7 s), the three faulted
+  receivers at five corners each (op-only, 4-29 s; with `signoff sim ...
+  ac` on patched clones postamp_tail_width_slip gave zt 54.6-60.6 and
+  cf_decimal_slip bw 0.186-0.226 GHz, both caught). The ac deck at the
+  six crossings (`signoff sim benches/crossings.toml ac`, schematic, the
+  ctle now in that configuration's cells) converged at all six, the
+  fast_rcwcs_cold that had failed included: zt 75.38, 73.17, 73.31,
+  70.24, 70.47, 68.24 dBohm and bw 9.81, 9.74, 9.52, 10.33, 10.15,
+  10.17 GHz (fast_rcwcs_cold, fast_rcwcs_hot, slow_cold_hv, fast_hot_lv,
+  slow_rcbcs_cold, slow_rcbcs_hot). op-mismatch and op-crossings are
+  closed; the cal deck still powers the receiver up from zero, as it
+  should for a power-up trim.
+
 ## Benches
 
 - **The loop bench's t100_db was the linear loop gain at 25 MHz.** Cause:

@@ -7,8 +7,8 @@ Q1's base strip: R_IN, RF and C_F (TIA_IN is three short Metal1 straps
 into the base strip); the HBT row Q1 | Q1C | Q2, side by side, C1 and X
 each joined in the gap between two HBTs; MB (the bleed into C1) above Q1
 with its ntap bus (VDD), R_MBD on its right and C_MBD above it (C1 runs
-to both under MB's drain bus on Metal2, and up the left edge to C_MBD's
-upper plate); RC above the second gap, RC2 above Q2, R_LS on
+to R_MBD under MB's drain bus on Metal2, and from there on TopMetal1 to
+C_MBD's upper plate); RC above the second gap, RC2 above Q2, R_LS on
 the end of the TAP trunk; CC2 above, CLS (the level-shift bypass) on the
 right.
 Ports are labelled on metal: IN, OUT, FB, VDD, VSS, VBCAS, VBN, VBP.
@@ -35,7 +35,7 @@ NX = 8                         # emitters of Q1, Q1C and Q2
 MB_W, MB_L, MB_NG = 300.0, 0.5, 30   # bleed (pmosHV)
 MT_W, MT_L, MT_NG = 400.0, 1.0, 40   # TAP sink (nmosHV)
 RMBD_W, RMBD_L = 4.0, 4.5      # MB's drain resistor (rppd), right of MB
-CMBD_W = 36.5                  # its bypass (cmim, square), above MB
+CMBD_W = 18.2                  # its bypass (cmim, square, 0.5 pF), above MB
 
 c = C.Cell("tia_core")
 
@@ -219,14 +219,18 @@ c.box("Metal2", mv[0], d[1], mv[1], s5[3])
 c.box("Metal2", s5[0], s5[1], mv[1], s5[3])
 c.via_stack("Metal2", "Metal5", *s5)
 c.box("Metal5", s5[0], s5[1], s5[2], cm_m5[1] + 0.5)
-# C1: its run on left past the VSS rail, up the edge to a TopMetal1 stack
-ex = (rail[0] - 4.0, rail[0] - 3.0)
-c.box("Metal2", ex[0], c1y[0], g1[0], c1y[1])
-t1 = (ex[0], cm_m5[1] - 1.64, ex[0] + 1.64, cm_m5[1])
-c.box("Metal2", ex[0], c1y[0], ex[1], t1[3])
+# C1: from its run right of R_MBD up a TopMetal1 stack, on TopMetal1 over
+# MB's ntap bus (under CC2's plate, 2.3 um clear) and up into the plate:
+# short, and high above the substrate, so C1 gains little capacitance
+t1 = (rm_b[2] + 0.5, c1y[0], rm_b[2] + 2.14, c1y[0] + 1.64)
+c.box("Metal2", rm_b[2] - 0.5, c1y[0], t1[2], c1y[1])
+c.box("Metal2", t1[0], t1[1], t1[2], t1[3])
 c.via_stack("Metal2", "TopMetal1", *t1)
-c.box("TopMetal1", t1[0], t1[1], cm_tm[0] + 1.64, t1[3])
-c.box("TopMetal1", cm_tm[0], t1[1], cm_tm[0] + 1.64, cm_tm[1] + 1.64)
+th = (vdd[1] + 0.47, vdd[1] + 2.11)                  # the run over the ntap bus
+c.box("TopMetal1", t1[0], t1[1], t1[2], th[1])
+tx = cm_tm[2] - 8.0
+c.box("TopMetal1", tx, th[0], t1[2], th[1])
+c.box("TopMetal1", tx, th[0], tx + 1.64, cm_tm[1] + 1.64)
 
 # ---- R_LS at the right end of the TAP trunk, CLS on the right --------------
 ls_x = trunk[2] - RLS_W - 0.5

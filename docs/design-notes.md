@@ -277,7 +277,7 @@ or the model.
 
 - **The mend in the circuit: R_MBD in MB's drain.** R_MBD (rppd 4 by
   4.5 um, about 300 ohm) lies between MB's drain (MBD) and C1, and C_MBD
-  (cmim 36.5 um, 2 pF) across it. Whatever VBP does while the solver
+  (cmim 18.2 um, 0.5 pF) across it. Whatever VBP does while the solver
   searches, MB can now push at most (VDD - V(C1)) / R_MBD, about 5.5 mA
   at tt, into C1, where the gmin fold above let it flood Q1 with tens of
   mA. At the operating point it drops 0.57-0.60 V at 1.9 mA, and MB stays
@@ -295,39 +295,62 @@ or the model.
   loop at five corners; zt -0.003 dB, bw +0.01 GHz, noise -0.0002 uA,
   hf25 -2.586 dB at tt (-2.577 before) and -9.063 at slow_hot (-8.995),
   phase margin -0.1 deg. Without the capacitor bw fell 0.15 GHz and hf25
-  at tt to -3.20 dB, so C_MBD stays; 150 ohm did not mend the failing
-  decks. The ac deck with six samples at five corners converged on 31 of
-  35 with KLU.
-- **Drawn and extracted** (commit 14e8ed6; R_MBD right of MB, C_MBD above
-  it, DRC 0, LVS match): op-only copies of ac, ac25, noise, noise25,
-  loop, eye and eye25 at five corners converged on 34 of 35, and ac at tt
+  at tt to -3.20 dB: R_MBD in series with MB's drain capacitance is a
+  lossy load on C1 in the band, which the capacitor shorts. 150 ohm did
+  not mend the failing decks. The ac deck with six samples at five
+  corners converged on 31 of 35 with KLU.
+- **Drawn with 2 pF** (commit 14e8ed6; R_MBD right of MB, C_MBD above
+  it, C1 routed to its upper plate on Metal2 along the cell's left edge;
+  DRC 0, LVS match): op-only copies of ac, ac25, noise, noise25, loop,
+  eye and eye25 at five corners converged on 34 of 35, and ac at tt
   failed (NaN from the first iteration, then gmin and source stepping and
   the transient op), as did rf_w_l_swapped at tt. Both are decks on KLU;
-  the same two decks on Sparse converged (zt 72.35 and 52.63 dBohm at
-  tt, 20 s and 12 s), and so did the noise deck at tt, which differs from
-  the ac deck only in its solver. An ideal 300 ohm in
-  place of the drawn R_MBD in the failing KLU deck failed too; an R_MBD
-  of about 600 ohm (9 um) converged there, but would leave MB about
-  0.3 V of VSD at the slow corners, below its overdrive (estimate), so it
-  is not taken.
-- **The ac deck on Sparse** (benches/ac.sp; KLU stays in ac25, whose
-  decks all converged): `signoff sim signoff/cutoffset_tia.toml ac
-  --corner tt,fast_cold --samples 6` converged on 14 of 14 (tt sample 3
-  in 122 s, the rest 8-25 s) and `--corner slow_cold,slow_hot,fast_hot
-  --samples 6` on 21 of 21 (6-25 s): 35 of 35 at five corners, zt
-  70.04-73.58 dBohm over them. The dark operating point (the ac deck at
-  0 uA, op-only) converged at five corners (2-7 s), the three faulted
-  receivers at five corners each (op-only, 4-29 s; with `signoff sim ...
-  ac` on patched clones postamp_tail_width_slip gave zt 54.6-60.6 and
-  cf_decimal_slip bw 0.186-0.226 GHz, both caught). The ac deck at the
-  six crossings (`signoff sim benches/crossings.toml ac`, schematic, the
-  ctle now in that configuration's cells) converged at all six, the
-  fast_rcwcs_cold that had failed included: zt 75.38, 73.17, 73.31,
-  70.24, 70.47, 68.24 dBohm and bw 9.81, 9.74, 9.52, 10.33, 10.15,
-  10.17 GHz (fast_rcwcs_cold, fast_rcwcs_hot, slow_cold_hv, fast_hot_lv,
+  the same two decks on Sparse converged (zt 72.35 and 52.63 dBohm at tt,
+  20 s and 12 s), and so did the noise deck at tt, which differs from the
+  ac deck only in its solver. An ideal 300 ohm in place of the drawn
+  R_MBD in the failing KLU deck failed too; an R_MBD of about 600 ohm
+  (9 um) converged there, but would leave MB about 0.3 V of VSD at the
+  slow corners, below its overdrive (estimate), so it is not taken. So
+  the ac deck and the model bench's receiver deck run on Sparse, like
+  the noise decks; ac25 keeps KLU, whose decks all converged.
+- **The cost at 25 Gb/s, and the smaller drawing.** The clean-clone run
+  of 0f17d84 (2 pF) gave eye25 19.32 mV at slow_hot and
+  58.73 at slow_cold against 28.41 and 67.59 without R_MBD (`signoff sim
+  ... eye25 ac25 --corner slow_hot,slow_cold` on a worktree of 5ec02ac),
+  peaking25 4.75 against 4.44 dB and gd25_max 182.6 against 171.3 ps at
+  slow_hot. Scratch copies of the ac25 folders located it: with R_MBD
+  shorted the response was nearly the same (4.73 dB, 181 ps), and with
+  the 22 fF of extracted capacitance that the new wiring and C_MBD's
+  lower plate put from C1 and MBD to VSS taken out it was 4.49 dB and
+  174 ps. C_MBD of 1 or 0.5 pF does the 2 pF's work at both rates (bw at
+  tt 10.59 and 10.56 GHz, hf25 at slow_hot -9.12 and -9.10 dB, same
+  scratch copies), so C_MBD is drawn at 0.5 pF and C1 reaches its upper
+  plate from R_MBD's lower end on TopMetal1, over MB's ntap bus. C1 and
+  MBD now carry 10.0 and 10.5 fF to VSS (6.5 fF on C1 before R_MBD;
+  14.4 and 20.5 fF in the 2 pF drawing). `signoff sim ... eye25 --corner
+  slow_hot,slow_cold`: 24.82 and 66.47 mV (power 62.60 and 61.36 mW);
+  ac25 at slow_hot -9.098 dB, peaking25 4.52 dB, gd25_max 174.8 ps;
+  with 1 pF (25.8 um, 14.5 fF on MBD) eye25 was 21.56 and 62.98 mV. The
+  remaining 3.6 mV at slow_hot goes with the 25 Gb/s line's redesign
+  (eye25 in `signoff/pending`).
+- **The operating point with the drawn 0.5 pF** (`signoff sim
+  signoff/cutoffset_tia.toml ...`, tia_core and the sections extracted):
+  ac, ac25, noise, noise25 and loop at five corners, 25 of 25; `ac
+  --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 6`, 35 of
+  35 (6-21 s a run, tt sample 3 121 s; zt 70.04-73.58 dBohm); the dark
+  operating point (the ac deck at 0 uA, op-only) at five corners,
+  OUTP-OUTN -0.78 to +0.58 mV; the three faulted receivers at five
+  corners each on patched clones, all caught: postamp_tail_width_slip zt
+  54.64-60.62 dBohm, cf_decimal_slip bw 0.186-0.226 GHz, rf_w_l_swapped
+  zt 50.92-53.76 dBohm. The ac deck at the six crossings (`signoff sim
+  benches/crossings.toml ac`, schematic, the ctle now in that
+  configuration's cells) converged at all six, the fast_rcwcs_cold that
+  had failed included: zt 75.38, 73.17, 73.31, 70.24, 70.47, 68.24 dBohm
+  and bw 9.80, 9.74, 9.52, 10.32, 10.14, 10.16 GHz
+  (fast_rcwcs_cold, fast_rcwcs_hot, slow_cold_hv, fast_hot_lv,
   slow_rcbcs_cold, slow_rcbcs_hot). op-mismatch and op-crossings are
-  closed; the cal deck still powers the receiver up from zero, as it
-  should for a power-up trim.
+  closed; the cal deck still powers the receiver up from zero, as a
+  power-up trim does.
 
 ## Benches
 

@@ -2547,6 +2547,9 @@ light 1,960. A clock period of the search still costs about 91 points,
 30 at each edge of the 50 ohm source into the bridge and 13 where the new
 code reaches the DAC.
 
-The power-up stays: starting the run at its dark operating point needs
-that operating point on every sample, which op-mismatch still lacks, and
-its 5,215 iterations at 10 ns are a quarter of the run.
+The power-up stays. Its 5,215 iterations at 10 ns are a quarter of the
+run, and the dark operating point is now found on every sample
+(Operating point: The bleed's resistor), so the run could start there;
+but the cal bench judges a power-up trim, whose start from unpowered
+supplies is part of what it shows, and the budget holds without the cut
+(Two clean-clone runs, below).

@@ -54,76 +54,82 @@ Light makes OUTP-OUTN positive; a higher DAC code makes it more positive.
 ## Results
 
 Spec tables of `signoff run signoff/cutoffset_tia.toml` as `.ci/run` ran it
-on a clean clone of commit 6f85417 on 2026-12-26 (the five corners of
+on a clean clone of commit 8d29ffd on 2026-12-27 (the five corners of
 `signoff/corners.toml`; that run ended SIGNOFF OPEN, the spec check 23 of
-26 items in 1544 s and the faults 3 of 5 caught, every failure in
+26 items in 641 s and the faults 4 of 5 caught, every failure in
 `signoff/pending`; the three drawn cells' configurations SIGNOFF PASS;
-"CI took 1761 s" on eight cores). **esd_sec1,
-esd_sec2 and tia_core are simulated from their extracted layouts** (drawn
-by `make layout`, extracted by signoff with capacitance only); the other
-cells, the ctle included, from their schematics; cal_fsm as RTL in Icarus,
-co-simulated with the transistors through ngspice's d_cosim. signoff's own
-status column says "on the schematic" for every receiver row because not
-every cell is drawn. "tt" is the typical corner, "Worst" the worst of the
-five (and of six mismatch samples a corner where the row has samples),
-"Where" names it.
+"CI took 848 s" on eight cores). **esd_sec1, esd_sec2 and tia_core are
+simulated from their extracted layouts** (drawn by `make layout`,
+extracted by `signoff extract` with capacitance only, and each device's
+parallel fingers merged into one instance with their capacitance kept by
+`make merged`, scripts/merge_fingers.py); the other cells, the ctle
+included, from their schematics; cal_fsm as RTL in Icarus, co-simulated
+with the transistors through ngspice's d_cosim. signoff's own status
+column says "on the schematic" for every receiver row because not every
+cell is drawn. "tt" is the typical corner, "Worst" the worst of the five
+(and of six mismatch samples a corner where the row has samples), "Where"
+names it.
 
 ### 10 Gb/s (RATE low, the locked rows)
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| zt: transimpedance into 100 ohm differential, 100 MHz | >= 66 dBohm | 72.37 | 70.39 | fast_hot | met |
-| bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 10.57 | 10.20 | slow_cold | met |
-| noise: input-referred noise, rms, 10 MHz-5 GHz | <= 0.9 uA | 0.684 | 0.823 | slow_hot | met |
+| zt: transimpedance into 100 ohm differential, 100 MHz | >= 66 dBohm | 72.35 | 70.38 | fast_hot | met |
+| bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 10.61 | 10.24 | slow_cold | met |
+| noise: input-referred noise, rms, 10 MHz-5 GHz | <= 0.9 uA | 0.682 | 0.820 | slow_hot | met |
 | eye: vertical opening, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | >= 60 mV | 197.38 | 155.71 | fast_hot | met |
-| offset: residual after calibration, every sample | <= 5 mV | 0.02-2.54 | 2.54 | tt sample 4 | met |
+| offset: residual after calibration, every sample | <= 5 mV | 0.08-3.02 | 3.02 | slow_cold sample 1 | met |
 | cal_time: 100 MHz cycles to done, every sample | <= 40 | 33 | 33 | every sample | met |
-| power: both supplies, PRBS7 run | <= 90 mW | 67.86 | 67.86 | tt | met |
+| power: both supplies, PRBS7 run | <= 90 mW | 67.77 | 67.77 | tt | met |
 | vce: largest HBT collector-emitter voltage, PRBS7 run | <= 1.5 V | 1.325 | 1.413 | slow_cold | met |
 | function_tt, function: bit errors at the best phase | 0 | 0 | 0 | all | met |
-| stability: TIA loop phase margin with its input network | >= 45 deg | 95.7 | 90.9 | slow_hot | met |
+| stability: TIA loop phase margin with its input network | >= 45 deg | 95.3 | 90.5 | slow_hot | met |
 | startup: settling after a 10 us supply ramp, dark | <= 2 us | 0.212 | 0.258 | slow_cold | met |
-| model_zt: real-number model against the transistors, Zt at 100 MHz | <= 1 dB | 0.093 | 0.158 | slow_hot | met |
+| model_zt: real-number model against the transistors, Zt at 100 MHz | <= 1 dB | 0.113 | 0.163 | slow_hot | met |
 | logic_bench, logic_reset: failed checks, unknown outputs (Icarus) | 0, 0 | 0, 0 | | no corner | met |
 | flow_drc, flow_setup, flow_hold: stock OpenROAD flow of cal_fsm, slow and fast, 5% derate | 0, >= 0 ns, >= 0 ns | 0, 7.065, 0.099 | | the flow's corners | met |
-| bw_stretch: -3 dB bandwidth | >= 7 GHz | 10.57 | 10.20 | slow_cold | met (stretch) |
+| bw_stretch: -3 dB bandwidth | >= 7 GHz | 10.61 | 10.24 | slow_cold | met (stretch) |
 | hbm: peak TIA input voltage, unpowered, 1 kV HBM, both polarities | <= 2.5 V | 2.16 | 2.40 | slow_hot | met (stretch) |
 
 ### 25 Gb/s (RATE high, the project's own rows)
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| zt25: transimpedance at 100 MHz | >= 66 dBohm | 72.32 | 70.34 | fast_hot | met |
-| hf25: Zt at 12.5 GHz less Zt at 100 MHz | >= -3 dB | -2.59 | -8.99 | slow_hot | missed at slow_hot and slow_cold (-5.80), pending |
-| eye25: vertical opening, PRBS7 25 Gb/s, 10 ps edges | >= 60 mV | 102.24 | 28.40 | slow_hot | missed at slow_hot, pending |
+| zt25: transimpedance at 100 MHz | >= 66 dBohm | 72.30 | 70.34 | fast_hot | met |
+| hf25: Zt at 12.5 GHz less Zt at 100 MHz | >= -3 dB | -2.56 | -9.10 | slow_hot | missed at slow_hot and slow_cold (-5.86), pending |
+| eye25: vertical opening, PRBS7 25 Gb/s, 10 ps edges | >= 60 mV | 102.21 | 24.82 | slow_hot | missed at slow_hot, pending |
 | function25: bit errors at the best phase | 0 | 0 | 0 | all | met |
-| noise25: input-referred noise, rms, 10 MHz-12.5 GHz | <= 2.5 uA | 1.323 | 1.698 | slow_hot | met |
-| power25: both supplies, 25 Gb/s PRBS7 run | <= 90 mW | 67.95 | 67.95 | tt | met |
-| vce25: largest HBT collector-emitter voltage, 25 Gb/s run | <= 1.5 V | 1.286 | 1.379 | fast_cold | met |
-| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.02-0.60 | 3.85 | slow_hot sample 2 | missed, pending: each RATE edge swings the boost switch's bias through C_S; a fix (its bias resistors to VSS) met the row but stalled noise25's operating point, design notes |
+| noise25: input-referred noise, rms, 10 MHz-12.5 GHz | <= 2.5 uA | 1.320 | 1.696 | slow_hot | met |
+| power25: both supplies, 25 Gb/s PRBS7 run | <= 90 mW | 67.87 | 67.87 | tt | met |
+| vce25: largest HBT collector-emitter voltage, 25 Gb/s run | <= 1.5 V | 1.285 | 1.378 | fast_cold | met |
+| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.15-3.95 | 3.95 | slow_hot sample 2 | missed, pending: each RATE edge swings the boost switch's bias through C_S; a fix (its bias resistors to VSS) met the row but stalled noise25's operating point before the bleed's resistor, design notes |
 
 The ESD line is free of the 14-15 GHz mode that it had: the largest group
-delay of Zt over 1-20 GHz is 90-163 ps near 7.7-9.9 GHz with RATE low
+delay of Zt over 1-20 GHz is 90-167 ps near 7.7-9.9 GHz with RATE low
 (398 ps at 14.3 GHz before), and Zt's peaking above its 100 MHz value is
-0.05-2.07 dB (fast_cold the largest). With RATE high the boost peaks the
-response by 4.4-7.3 dB near 10 GHz. The hf25 and eye25 misses come from
+0.05-2.05 dB (fast_cold the largest). With RATE high the boost peaks the
+response by 4.5-7.3 dB near 10 GHz. The hf25 and eye25 misses come from
 the line's cut-off at slow_hot, which the ctle's single boost zero cannot
 lift to 12.5 GHz without peaking the band below; the attempts are in the
-design notes.
+design notes. tia_core's bleed now runs through R_MBD (300 ohm, bypassed
+by 0.5 pF), which makes the solver's operating point converge on every
+deck, sample and crossing tried; its wiring cost eye25 3.6 mV at slow_hot
+(28.41 mV before) and 1.1 mV at slow_cold (design notes, Operating point:
+The bleed's resistor).
 
-The untrimmed offset is -18.0 to +28.9 mV over the 30 samples, and the
-DAC still reaches beyond it by at least 33.3 mV plus a step (dac_spare_mv,
-fast_cold sample 2); the ctle's own offset is -2.7 to +8.8 mV at its
-output. Planted faults, each a patch applied by signoff to a copy, and
-their verdicts in the same run: postamp_tail_width_slip (zt 54.65-60.63
-dBohm at the five corners), cf_decimal_slip (bw 0.19-0.23 GHz) and
-cal_keep_on_wrong_level (335 failed checks) were caught;
-ctle_switch_gate_on_pkb took hf25 to -6.28 to -13.98 dB at the five
-corners (-8.49 at tt) but cannot be counted while hf25 fails unfaulted;
-rf_w_l_swapped missed zt at four corners (50.92-53.76 dBohm) and found no
-operating point at tt, so it is not counted as caught (both listed in
-`signoff/pending`); esd_nmos_drain_via_missing was caught in esd_sec1's
-own configuration.
+The untrimmed offset is -26.0 to +46.9 mV over the 30 samples (the
+merged netlists draw the mismatch samples differently from the earlier
+runs), and the DAC still reaches beyond it by at least 14.4 mV
+(dac_spare_mv, fast_cold sample 2); the ctle's own offset is -6.7 to
++9.8 mV at its output. Planted faults, each a patch applied by signoff to a
+copy, and their verdicts in the same run: postamp_tail_width_slip (zt
+54.64-60.62 dBohm at the five corners), cf_decimal_slip (bw
+0.19-0.23 GHz), rf_w_l_swapped (zt 50.92-53.75 dBohm, now with an
+operating point at every corner) and cal_keep_on_wrong_level (335 failed
+checks) were caught; ctle_switch_gate_on_pkb took hf25 to -6.24 to
+-14.08 dB at the five corners (-8.46 at tt) but cannot be counted while
+hf25 fails unfaulted (listed in `signoff/pending`);
+esd_nmos_drain_via_missing was caught in esd_sec1's own configuration.
 
 The datasheet, `docs/datasheet.md`, still carries the figures of the
 10 Gb/s receiver before the ctle and the re-sized line (its run is named
@@ -136,20 +142,20 @@ there); its pins include RATE.
 ![tia_core layout](docs/tia_core_layout.png)
 
 Open items are in `signoff/pending`, which CI prints: the 25 Gb/s rows
-hf25, eye25 and rate_shift; the ctle's flatness in the 10 Gb/s mode; the CI ledger around its 12,000
-core-seconds; the cells not drawn yet and the
-model's missing boost; the solver's operating point on mismatch samples
-and at one crossing; the comparator's hysteresis snap; the cal runs'
-time; and the kit's chip-level density items on the routed cal_fsm.
+hf25, eye25 and rate_shift and the fault that hf25 hides; the post-amp
+pair's VCB over the 25 Gb/s run; the ctle's flatness in the 10 Gb/s
+mode; the cells not drawn yet and the model's missing boost; the
+comparator's hysteresis snap (the cal deck still needs XSPICE's trtol of
+1); and the kit's chip-level density items on the routed cal_fsm.
 
-CI time: `.ci/run` prints its time at the end; the ledger of
-core-seconds for each bench of that run is in the design notes (CI time
-with the 25 Gb/s mode): 11,903 core-seconds for the receiver's rows in the
-run above and 13,368 in the next clean-clone run of the same decks
-(commit decfa67, "CI took 1985 s") and 15,567 in the run of f86768f
-("CI took 2297 s"), against the 12,000 allowed (ci-ledger
-in `signoff/pending`); about 110 to 122 minutes estimated for the whole
-`.ci/run` on two cores from the first two, over 130 from the third.
+CI time: `.ci/run` prints, after the signoff runs, the core-seconds of
+every bench, fault and drawn cell's check from their run folders
+(scripts/ci_ledger.py), then its own time. In the run above every
+configuration together took 5,495 core-seconds (cal 2,607 for 30 runs of
+66-107 s, eye 681, eye25 613, model 304, the faults 583), against the
+10,000 allowed; the clean-clone run of 9274b4b before it took 5,585
+("CI took 864 s"). About 50 minutes estimated for the whole `.ci/run` on
+two cores (design notes, CI within its bound: Two clean-clone runs).
 
 ## Set-up and use
 
@@ -170,8 +176,9 @@ Both first install the Python packages the measurement code imports
 `bash .ci/run` is what CI runs: it installs what it uses, builds everything
 from source (netlists, stimulus, the drawn cells' GDS, cal_fsm's
 co-simulation model), runs `make test`,
-then `signoff run` on each configuration in `signoff/`, prints
-`signoff/pending` and its own time. Other targets: `make layout` (GDS of
+then `signoff run` on each configuration in `signoff/`, prints the
+ledger of core-seconds (scripts/ci_ledger.py), `signoff/pending` and its
+own time. Other targets: `make layout` (GDS of
 the drawn cells into build/gds), `make layout-plot` (docs/tia_core_layout.png),
 `make crossings` (the crossings of the specification's ranges, outside CI),
 `make logic` and `make flow` (cal_fsm's bench and flow, as CI runs them),
@@ -201,6 +208,8 @@ the one list of what is not met or not built yet; CI prints it.
 | `benches/hbt_vce.inc` | the list of every HBT's collector and emitter for vce_max_v, used by both eye decks |
 | `benches/crossings.toml` | the crossings of the specification's ranges, run once outside CI by `make crossings` |
 | `scripts/prbs7.py`, `scripts/eye.py`, `scripts/eye_plot.py` | PRBS7 stimulus at 10 and 25 Gb/s, eye measurement, eye plot |
+| `scripts/merge_fingers.py`, `layout/extract.toml` | the drawn cells' extracted netlists with each device's fingers merged (`make merged`), which every configuration simulates |
+| `scripts/ci_ledger.py` | the ledger of core-seconds that `.ci/run` prints from the signoff run folders |
 | `rtl/cal_fsm.sv` | the calibration state machine (synthesisable, sg13g2_stdcell at VDDL) |
 | `rtl/rx_model.sv` | the real-number model of the receiver (SystemVerilog, Icarus) |
 | `benches/cosim/`, `mk/cosim.mk` | the co-simulated cal bench's Verilog top, compiled by `make cosim` for ngspice's d_cosim |
@@ -213,4 +222,4 @@ the one list of what is not met or not built yet; CI prints it.
 | `tests/` | tests of the measurement code; `tests/faults/` planted faults (patches) |
 | `signoff/` | locked rows and corners, the receiver's configuration, the drawn cells' analog configurations, the pending list |
 | `docs/design-notes.md` | design failures met, with cause and fix; attempts at missed limits; the CI time ledger |
-| `docs/design-review.md` | the review findings DR1-DR25 and the runs that show them fixed |
+| `docs/design-review.md` | the review findings DR1-DR35 and the runs that show them fixed |

@@ -2553,3 +2553,62 @@ run, and the dark operating point is now found on every sample
 but the cal bench judges a power-up trim, whose start from unpowered
 supplies is part of what it shows, and the budget holds without the cut
 (Two clean-clone runs, below).
+
+### Two clean-clone runs
+
+`.ci/run` on fresh clones with an empty HOME on the eight cores, nothing
+else running (`env -i PATH=... HOME=<empty folder> bash .ci/run`). The
+ledger is the one `.ci/run` printed (scripts/ci_ledger.py: a run's
+seconds from its command line's stamp to the last file it or its post
+script wrote; one ngspice thread a run).
+
+| bench | 9274b4b: runs | 9274b4b: core-s | 8d29ffd: runs | 8d29ffd: core-s |
+|---|---|---|---|---|
+| cal | 30 | 2795 | 30 | 2607 |
+| eye | 5 | 715 | 5 | 681 |
+| eye25 | 5 | 580 | 5 | 613 |
+| model | 5 | 305 | 5 | 304 |
+| startup | 5 | 163 | 5 | 172 |
+| hbm | 5 | 133 | 5 | 144 |
+| ac | 5 | 76 | 5 | 66 |
+| noise | 5 | 74 | 5 | 65 |
+| flow | 1 | 66 | 1 | 71 |
+| noise25 | 5 | 64 | 5 | 61 |
+| ac25 | 5 | 62 | 5 | 69 |
+| logic | 1 | 11 | 1 | 11 |
+| loop | 5 | 8 | 5 | 8 |
+| faults (four circuit faults' runs and builds, the logic fault) | 26 | 498 | 26 | 583 |
+| esd_sec1, esd_sec2, tia_core (drc, lvs, pex, own rows, the layout fault's build) | 27 | 37 | 27 | 38 |
+| every configuration | 132 | 5585 | 132 | 5495 |
+| "CI took" | | 864 s | | 848 s |
+
+Both runs ended SIGNOFF OPEN (receiver) and SIGNOFF PASS (the three
+drawn cells), exit 0, with the same figures to the printed digit. The
+cal runs took 84-101 s (93 s on average) and 66-107 s (87 s) a run, the
+architecture's "near 90 s"; the eye 132-153 s, eye25 114-127 s. Against
+the run of ec59c7c (20,432 core-seconds for the receiver's rows alone,
+cal 11,225) the receiver's rows took 5,052 and 4,874. At the 70% slower
+end of this machine's speed the total would be about 9,500, inside the
+10,000; on two cores about 46 minutes of signoff runs plus the build
+and the tests.
+
+A run before these (0f17d84, the 2 pF C_MBD) failed only in the model
+bench: its receiver deck, on KLU, found no operating point at tt, as the
+ac deck had; it runs on Sparse since 92f46d2. That run took 4,971
+core-seconds and 773 s.
+
+Figures of the run of 8d29ffd against the README's earlier run (6f85417,
+the same rows and corners; both with esd_sec1, esd_sec2 and tia_core
+extracted): zt 72.35 / 70.38 (tt / worst) against 72.37 / 70.39 dBohm, bw
+10.61 / 10.24 against 10.57 / 10.20 GHz, noise 0.682 / 0.820 against
+0.684 / 0.823 uA, eye 197.38 / 155.71 against 197.38 / 155.71 mV, power
+67.77 against 67.86 mW (R_MBD's drop moves MB's current), vce 1.325 /
+1.413 V both, stability 95.3 / 90.5 against 95.7 / 90.9 deg, startup
+0.212 / 0.258 us both, model_zt 0.113 / 0.163 against 0.093 / 0.158 dB,
+hbm 2.16 / 2.40 V both, zt25 72.30 / 70.34 against 72.32 / 70.34, hf25
+-2.56 / -9.10 against -2.59 / -8.99 dB, eye25 102.21 / 24.82 against
+102.24 / 28.40 mV, noise25 1.320 / 1.696 against 1.323 / 1.698 uA,
+power25 67.87 against 67.95 mW, vce25 1.285 / 1.378 against 1.286 /
+1.379 V. The offset rows (residual 0.08-3.02 mV, rate_shift 0.15-3.95 mV)
+are on other mismatch draws than before, because the merged netlists
+change the sequence of devices that draw them.

@@ -118,8 +118,8 @@ deck, sample and crossing tried; its wiring cost eye25 3.6 mV at slow_hot
 The bleed's resistor).
 
 The untrimmed offset is -26.0 to +46.9 mV over the 30 samples (the
-merged netlists draw the mismatch samples differently from the earlier
-runs), and the DAC still reaches beyond it by at least 14.4 mV
+merged netlists and R_MBD change the devices that draw the mismatch
+samples; -18.0 to +28.9 mV in the run of 6f85417), and the DAC still reaches beyond it by at least 14.4 mV
 (dac_spare_mv, fast_cold sample 2); the ctle's own offset is -6.7 to
 +9.8 mV at its output. Planted faults, each a patch applied by signoff to a
 copy, and their verdicts in the same run: postamp_tail_width_slip (zt

@@ -2610,5 +2610,6 @@ hbm 2.16 / 2.40 V both, zt25 72.30 / 70.34 against 72.32 / 70.34, hf25
 102.24 / 28.40 mV, noise25 1.320 / 1.696 against 1.323 / 1.698 uA,
 power25 67.87 against 67.95 mW, vce25 1.285 / 1.378 against 1.286 /
 1.379 V. The offset rows (residual 0.08-3.02 mV, rate_shift 0.15-3.95 mV)
-are on other mismatch draws than before, because the merged netlists
-change the sequence of devices that draw them.
+are on other mismatch draws than before: the merged netlists and R_MBD
+change the devices that draw them (untrimmed offset -26.0 to +46.9 mV
+against -18.0 to +28.9).

@@ -52,9 +52,10 @@ into thermal runaway; every operating point then converges, samples too
 C {lab_pin.sym} 700 270 0 0 {name=l37 lab=MBD}
 C {lab_pin.sym} 700 330 0 0 {name=l38 lab=C1}
 C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=CMBD model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
-T {C_MBD 1 pF across R_MBD (corner 0.53 GHz): without it R_MBD and MB's drain
-load C1 with a loss in the band (bw -0.15 GHz, hf25 -1 dB at slow_cold); 1 pF
-as 2 pF electrically, with half the plate's capacitance on C1} 860 350 0 0 0.2 0.2 {}
+T {C_MBD 0.5 pF across R_MBD (corner 1.1 GHz): without it R_MBD and MB's drain
+load C1 with a loss in the band (bw -0.15 GHz, hf25 -1 dB at slow_cold); 0.5 pF
+does 2 pF's work (bw -0.04 GHz at tt) with a quarter of the plate's capacitance on C1,
+which 25 Gb/s feels (eye25 at slow_hot, design notes)} 860 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 270 0 0 {name=l39 lab=C1}
 C {lab_pin.sym} 900 330 0 0 {name=l40 lab=MBD}
 C {sg13g2_pr/rppd.sym} 900 100 0 0 {name=RC w=4e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

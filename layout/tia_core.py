@@ -138,7 +138,7 @@ c.box("Metal2", g1[0], qy + E_Y[0], g1[1], c1y[1])
 # R_MBD right of MB: lower end on C1's run, upper end to the drain bus (MBD)
 rm_x = mb["extent"][2] + 1.75
 rm_b, rm_t = rppd(RMBD_W, RMBD_L, rm_x, c1y[1] + 0.6)   # pSD clear of Q1C
-c.box("Metal2", g1[0], c1y[0], rm_b[2], c1y[1])
+c.box("Metal2", g1[0], c1y[0], rm_b[2] + 2.14, c1y[1])   # on to C1's TopMetal1 stack
 c.box("Metal2", rm_b[0], c1y[0], rm_b[2], rm_b[3])
 c.via_stack("Metal1", "Metal2", *rm_b)
 d = mb["drain"]
@@ -223,7 +223,6 @@ c.box("Metal5", s5[0], s5[1], s5[2], cm_m5[1] + 0.5)
 # MB's ntap bus (under CC2's plate, 2.3 um clear) and up into the plate:
 # short, and high above the substrate, so C1 gains little capacitance
 t1 = (rm_b[2] + 0.5, c1y[0], rm_b[2] + 2.14, c1y[0] + 1.64)
-c.box("Metal2", rm_b[2] - 0.5, c1y[0], t1[2], c1y[1])
 c.box("Metal2", t1[0], t1[1], t1[2], t1[3])
 c.via_stack("Metal2", "TopMetal1", *t1)
 th = (vdd[1] + 0.47, vdd[1] + 2.11)                  # the run over the ntap bus

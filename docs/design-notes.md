@@ -858,6 +858,12 @@ schematic.
   fingers of each MOSFET as one instance, with the same figures (Merged
   extracted netlists).
 
+- **R_MBD and C_MBD's first drawing failed DRC** (`signoff run
+  signoff/tia_core.toml`): pSD.b at R_MBD's lower end, whose pSD came
+  within 0.31 um of Q1C's, and TM1.a on a 1 um TopMetal1 strap into
+  C_MBD's plate. Fix: R_MBD 0.45 um higher, the strap 1.64 um wide; DRC 0,
+  LVS match.
+
 ## Mismatch and offset (the cal bench, offset_dac, lvl_shift, postamp, comparator)
 
 offset_dac, lvl_shift, postamp and the comparator are schematics. Runs
@@ -1124,6 +1130,12 @@ from the kit's mismatch libraries with signoff's fixed seeds.
   extracted.
 
 ## Crossings (benches/crossings.toml, `make crossings`, outside CI)
+
+- **The crossings' receiver decks stopped at "unknown subckt ... ctle".**
+  Cause: benches/crossings.toml listed the receiver's cells without the
+  ctle, which rx_top instantiates since the 25 Gb/s mode. Fix: the ctle
+  in its cells; `signoff sim benches/crossings.toml ac` at the six
+  crossings then ran (Operating point: The bleed's resistor).
 
 Each block's shortest bench once, no mismatch, at the crossings of the
 specification's ranges: slow_cold_hv (ss, wcs passives and HBT, 0 C,

@@ -2604,6 +2604,10 @@ end of this machine's speed the total would be about 9,500, inside the
 10,000; on two cores about 46 minutes of signoff runs plus the build
 and the tests.
 
+A third run, of 2ee2924 (C_MBD's note and one layout box redrawn, the
+same extracted netlist), ended the same way with the same figures:
+5,839 core-seconds (cal 2,868), "CI took 913 s".
+
 A run before these (0f17d84, the 2 pF C_MBD) failed only in the model
 bench: its receiver deck, on KLU, found no operating point at tt, as the
 ac deck had; it runs on Sparse since 92f46d2. That run took 4,971

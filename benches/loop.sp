@@ -4,7 +4,9 @@
 * injection at the driven side, in two AC runs. Same blocks and wiring as
 * rx_top from the line to the post-amplifier's load; the DAC and comparator
 * hang on OUTP/OUTN, off the TIA's loop, and are left out here.
-* pm_deg = 180 + phase(T) at |T| = 1 (the architecture, Measurements).
+* The deck writes T to loop.dat; scripts/loop_pm.py prints pm_deg, the
+* smallest 180 - |phase(T)| over every unity crossing of |T| (the line's
+* resonance lifts |T| above unity again near 8 GHz).
 .include spice/rx_top.spice
 .include benches/common_rx.inc
 ipd vpd pad dc 25u
@@ -38,15 +40,9 @@ let v2 = ac2.v(tout)
 let i2 = ac2.vprobe#branch
 let t = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
 let tmag = mag(t)
-let tph = 180/pi*cph(t)
 * loop gain at 100 MHz: point 100 of the 100-a-decade sweep from 10 MHz
 let t100 = db(tmag)[100]
-meas ac fu when tmag=1 fall=1
-meas ac phu find tph when tmag=1 fall=1
-let pm = 180 + phu
-let fug = fu/1e9
-echo "pm_deg = $&pm"
-echo "fu_ghz = $&fug"
+wrdata loop.dat t
 echo "t100_db = $&t100"
 .endc
 .end

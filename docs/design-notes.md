@@ -2629,3 +2629,70 @@ power25 67.87 against 67.95 mW, vce25 1.285 / 1.378 against 1.286 /
 are on other mismatch draws than before: the merged netlists and R_MBD
 change the devices that draw them (untrimmed offset -26.0 to +46.9 mV
 against -18.0 to +28.9).
+
+## TIA loop at every unity crossing (the loop bench, tia_core's C_LS; design review DR36)
+
+- **The phase margin was read at the loop gain's first unity crossing
+  only.** Cause: the loop deck's `meas ... when tmag=1 fall=1` stopped at
+  the first falling crossing (2.87 GHz, 90.5 deg at slow_hot), while the
+  line's resonance lifts |T| above unity again from 7.8 GHz and it falls
+  through unity a last time at 10.0 GHz with 43.9 deg (tia_core with four
+  C_LS devices, extracted). Fix: the deck writes T to loop.dat and
+  scripts/loop_pm.py judges every crossing, falling or rising, and prints
+  the smallest margin as pm_deg (tests/test_loop_pm.py). 100 points a
+  decade gives 43.902 deg at slow_hot against 43.898 at 1000 points a
+  decade.
+- **43.9 deg at slow_hot at the last crossing, against 45.** Cause: the
+  drawn core put 0.209 pF from TAP to VSS (Cw55 of the extracted netlist),
+  most of it the Metal5 lower plates of C_LS's four 74 um cmim devices
+  (33 pF). Above C_LS's corner TAP and FB move with OUT, so the plates
+  load the follower's emitter, whose output impedance is inductive
+  (R_C over Q2's beta), and the resonance costs the phase near 10 GHz.
+  Fix: C_LS 16.5 pF, two devices, which halves that capacitance (0.116 pF
+  extracted) and moves the R_LS doublet from 31-36 MHz to 62-72 MHz, still
+  under PRBS7's lowest line (79 MHz). The cell is 17,169 um2 and passes
+  `signoff run signoff/tia_core.toml` (DRC 0, LVS match).
+
+Attempts, each a scratch copy of the loop deck at slow_hot with the merged
+extracted tia_core edited in its netlist (four C_LS devices drawn), then
+ac and ac25 where the loop figure passed:
+
+| attempt | pm_deg | t100_db | other figures at slow_hot |
+|---|---|---|---|
+| as drawn, four C_LS devices | 43.90 | 19.91 | bw 10.30 GHz, hf25 -9.10 dB, irn 0.820 uA |
+| Q2 Nx 8 to 6 | 45.27 | 19.85 | |
+| Q2 Nx 8 to 4 | 46.42 | 19.76 | bw 10.18 GHz, hf25 -9.03 dB, irn 0.823 uA |
+| Q2 Nx 8 to 2 | 46.96 | 19.53 | |
+| Q2 at 3 mA (MT 60 fingers, R_LS 6 um wide) | 46.08 | 19.09 | |
+| Q2 Nx 4 at 2.5 mA (MT 50 fingers, R_LS 5 um wide) | 47.11 | 19.31 | |
+| TAP to VSS halved (Cw55 0.104 pF) | 50.20 | 19.93 | |
+| TAP to VSS removed | 58.66 | 19.95 | |
+| C_LS three devices (24.8 pF), Cw55 0.160 pF | 46.75 | 19.26 | bw 10.18 GHz, hf25 -8.64 dB |
+| C_LS two devices (16.5 pF), Cw55 0.110 pF | 50.13 | 18.15 | bw 9.99 GHz, hf25 -8.36 dB, irn 0.821 uA |
+| C_LS one device (8.25 pF), Cw55 0.060 pF | 54.27 | 16.24 | bw 9.69 GHz, hf25 -8.44 dB, Zt at 100 MHz 0.40 dB up |
+
+The follower's drive (Q2's emitter count or current) bought 1.4-3.2 deg,
+not enough margin, at more power or base resistance. Two C_LS devices
+were drawn: one device puts the doublet at 125-145 MHz, inside PRBS7's
+band, and lifts Zt at 100 MHz, which hf25 is referred to.
+
+Two C_LS devices drawn and extracted (`signoff sim signoff/cutoffset_tia.toml
+loop`, five corners): pm_deg 55.99 tt, 53.85 slow_cold, 50.50 slow_hot,
+60.83 fast_cold, 55.48 fast_hot (43.90-53.13 with four devices), each at
+the last of three crossings (10.2-13.5 GHz). At the six crossings of
+benches/crossings.toml, with the three drawn cells extracted (a scratch
+copy of that configuration with their [[cell]] entries added), 49.39
+(slow_rcbcs_hot) to 63.53 deg (fast_rcwcs_cold), against 42.68 to 55.89
+with four devices. Single benches at one corner each (`signoff sim
+... --corner`), two devices against the clean-clone run of 8d29ffd:
+ac at slow_hot zt 71.33 (71.21) dBohm, bw 9.97 (10.30) GHz; ac at
+slow_cold bw 9.80 (10.24) GHz; ac25 hf25 -8.33 (-9.10) dB at slow_hot,
+-5.85 (-5.86) at slow_cold; eye25 47.00 (24.82) mV at slow_hot, 84.19
+(66.47) at slow_cold; eye 197.69 (197.38) mV at tt, 156.01 (155.71) at
+fast_hot; noise 0.821 (0.820) uA and noise25 1.672 (1.696) uA at
+slow_hot; startup 0.253 (0.258) us at slow_cold; hbm 2.40 (2.40) V at
+slow_hot; model_zt 0.156 (0.113) dB at tt, 0.239 (0.163) at slow_hot;
+ctle_flat 0.44, 0.45 and 0.60 dB at tt, slow_cold and fast_cold (0.51
+and 0.60 before at the cold corners); cal at slow_hot on six samples:
+residual 0.25-3.63 mV, rate_shift 2.74-3.58 mV (on other mismatch draws:
+the redrawn core changes the devices that draw them).

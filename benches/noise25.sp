@@ -11,6 +11,8 @@ ipd vpd pad dc 25u ac 1
 ccmp cmp 0 5f
 * DAC code 100000 (mid-scale); RATE high
 xrx pad outp outn cmp vddl 0 0 0 0 0 vddl iref vdd vddl 0 rx_top
+* solver settings as the noise deck (benches/noise.sp)
+.option pivrel=1e-2 noopiter
 .control
 op
 noise v(outp,outn) ipd dec 40 1e7 12.5e9 1

@@ -80,11 +80,12 @@ C {sg13g2_pr/rppd.sym} 1700 100 0 0 {name=RLS w=4e-6 l=2.2e-6 model=rppd body=VS
 T {R_LS 155 ohm: 0.3 V level shift at 1.9 mA (post-amp tail headroom)} 1660 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 70 0 0 {name=l25 lab=FB}
 C {lab_pin.sym} 1700 130 0 0 {name=l26 lab=TAP}
-C {sg13g2_pr/cap_cmim.sym} 1900 100 0 0 {name=CLS model=cap_cmim w=74e-6 l=74e-6 m=2 spiceprefix=X}
-T {16.5 pF bypass (2 x 74 um, the kit's largest MIM device): R_LS out of the signal path above 72 MHz, below PRBS7's
+C {sg13g2_pr/cap_cmim.sym} 1900 100 0 0 {name=CLS model=cap_cmim w=74e-6 l=74e-6 m=3 spiceprefix=X}
+T {24.8 pF bypass (3 x 74 um, the kit's largest MIM device): R_LS out of the signal path above 48 MHz, below PRBS7's
 lowest line (79 MHz). No larger: its Metal5 plates put about 6 fF per pF on VSS, which loads the follower
-and costs phase at the loop's last unity crossing near 10 GHz. No smaller: the R_LS doublet moves into
-the band (at 5.4 pF it took 1.1 dB off Zt from 100 MHz to 1 GHz, DR13)} 1860 150 0 0 0.2 0.2 {}
+and costs phase at the loop's last unity crossing near 10 GHz. No smaller: the R_LS doublet moves up
+into the band, lifting Zt at 100 MHz against 12.5 GHz (hf25 at tt) and, at 5.4 pF, taking 1.1 dB off
+Zt from 100 MHz to 1 GHz (DR13)} 1860 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1900 70 0 0 {name=l27 lab=FB}
 C {lab_pin.sym} 1900 130 0 0 {name=l28 lab=TAP}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 100 0 0 {name=MT l=1u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -29,7 +29,7 @@ RC_W, RC_L = 4.0, 4.0          # collector load of the cascode (rppd)
 RC2_W, RC2_L = 4.0, 2.6        # Q2's collector drop (rppd)
 RLS_W, RLS_L = 4.0, 2.2        # level shift (rppd)
 CC2_W = 30.0                   # Q2's collector decoupling (cmim)
-CLS_W, CLS_N = 74.0, 2         # level-shift bypass: 2 cmim in a row, 16.5 pF
+CLS_W, CLS_N = 74.0, 3         # level-shift bypass: 3 cmim in a row, 24.8 pF
                                # (the kit allows 5625 um2 a MIM device)
 NX = 8                         # emitters of Q1, Q1C and Q2
 MB_W, MB_L, MB_NG = 300.0, 0.5, 30   # bleed (pmosHV)

@@ -17,8 +17,8 @@
 //      dominant pole near 100 MHz and crosses 1 near 3 GHz; the ladder lifts
 //      the closed loop to about 10 GHz, so the line and the loop are one
 //      section here: the -3 dB point and the peaking of the TIA block's own
-//      closed-loop response. Left out: below about 70 MHz the block's
-//      gain rises as C_LS stops bypassing R_LS (16% above its 100 MHz value
+//      closed-loop response. Left out: below about 50 MHz the block's
+//      gain rises as C_LS stops bypassing R_LS (17% above its 100 MHz value
 //      at 10 MHz at tt); the model keeps its 100 MHz value there.
 //   3. Reference low-pass (ref_lpf, loaded by the post-amp's inputs):
 //        v_sig = LPF_KSIG v_tia,  v_ref = LPF_KREF / (1 + s/pr) v_tia,

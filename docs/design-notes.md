@@ -2630,6 +2630,7 @@ are on other mismatch draws than before: the merged netlists and R_MBD
 change the devices that draw them (untrimmed offset -26.0 to +46.9 mV
 against -18.0 to +28.9).
 
+
 ## TIA loop at every unity crossing (the loop bench, tia_core's C_LS; design review DR36)
 
 - **The phase margin was read at the loop gain's first unity crossing
@@ -2637,62 +2638,99 @@ against -18.0 to +28.9).
   the first falling crossing (2.87 GHz, 90.5 deg at slow_hot), while the
   line's resonance lifts |T| above unity again from 7.8 GHz and it falls
   through unity a last time at 10.0 GHz with 43.9 deg (tia_core with four
-  C_LS devices, extracted). Fix: the deck writes T to loop.dat and
+  C_LS devices, 33 pF, extracted). Fix: the deck writes T to loop.dat and
   scripts/loop_pm.py judges every crossing, falling or rising, and prints
   the smallest margin as pm_deg (tests/test_loop_pm.py). 100 points a
   decade gives 43.902 deg at slow_hot against 43.898 at 1000 points a
   decade.
 - **43.9 deg at slow_hot at the last crossing, against 45.** Cause: the
   drawn core put 0.209 pF from TAP to VSS (Cw55 of the extracted netlist),
-  most of it the Metal5 lower plates of C_LS's four 74 um cmim devices
-  (33 pF). Above C_LS's corner TAP and FB move with OUT, so the plates
-  load the follower's emitter, whose output impedance is inductive
-  (R_C over Q2's beta), and the resonance costs the phase near 10 GHz.
-  Fix: C_LS 16.5 pF, two devices, which halves that capacitance (0.116 pF
-  extracted) and moves the R_LS doublet from 31-36 MHz to 62-72 MHz, still
-  under PRBS7's lowest line (79 MHz). The cell is 17,169 um2 and passes
-  `signoff run signoff/tia_core.toml` (DRC 0, LVS match).
+  most of it the Metal5 lower plates of C_LS's four 74 um cmim devices.
+  Above C_LS's corner TAP and FB move with OUT, so the plates load the
+  follower's emitter, whose output impedance is inductive (R_C over Q2's
+  beta), and the resonance costs the phase near 10 GHz. Fix: C_LS of three
+  devices (24.8 pF, 0.162 pF from TAP to VSS extracted), which moves the
+  R_LS doublet from 31-36 MHz to 41-48 MHz. The cell is 23,125 um2 and
+  passes `signoff run signoff/tia_core.toml` (DRC 0, LVS match, zt
+  59.38-60.76 dBohm).
+- **Every step that raises the margin lowers hf25 at tt.** The loop's
+  resonance is also what peaks Zt near 10-12 GHz with RATE high, and a
+  smaller C_LS lifts Zt at 100 MHz, to which hf25 is referred. hf25 at tt
+  was -2.56 dB with four devices, 0.44 dB inside its row, so the margin
+  could only be bought within that (the table below).
+- **Two C_LS devices drawn (16.5 pF), left out.** The loop met at every
+  corner (55.99 tt, 53.85 slow_cold, 50.50 slow_hot, 60.83 fast_cold,
+  55.48 fast_hot deg; 49.4-63.5 at the six crossings), eye25 rose to
+  47.00 mV at slow_hot (24.82) and hf25 at slow_hot to -8.33 dB (-9.10),
+  but hf25 at tt fell to -3.28 dB, a row met there before, and in the
+  clean-clone run of that commit the noise25 deck at tt lost its
+  operating point (gmin and source stepping failed, the transient op
+  still running at signoff's 30-minute time-out). Also from that run:
+  eye25 fast_cold 116.27 (127.67) and fast_hot 98.02 (104.91) mV,
+  rate_shift 0.007-3.58 mV.
+- **The AC and noise sweeps at tt ran for over 600 s with three devices.**
+  Cause, found on scratch copies of the ac and noise decks at tt (Sparse):
+  the operating point converged, the same to every printed digit as with
+  other settings, and then the sweep crawled (the ac deck at 179 MHz after
+  600 s); the model bench's receiver deck, a single AC point, took 430 s.
+  With Sparse's relative pivot threshold at 1e-2 (default 1e-3) the ac
+  deck took 13 s, the noise deck 10 s and the model's receiver deck 8 s,
+  with the same figures (zt 72.4116 dBohm, irn 0.682115 uA, Zt 4163.985 -
+  j292.720 ohm); but the faulted receiver of rf_w_l_swapped then lost its
+  operating point at tt. Tried and not taken: a starting guess of TAP and X
+  in benches/guess_xrx.inc, which ran ac and noise at tt in 10-60 s but
+  lost the eye and eye25 decks' operating point at slow_cold (KLU). Fix:
+  pivrel 1e-2 with `noopiter` (gmin stepping with no direct iteration
+  first) in the receiver's Sparse decks (ac, noise, noise25, the model
+  bench's receiver deck), the one setting of four under which every deck
+  below reached its figure. Scratch copies of the `signoff sim` run
+  folders (three C_LS devices drawn), 180 s time-out a run:
 
-Attempts, each a scratch copy of the loop deck at slow_hot with the merged
-extracted tia_core edited in its netlist (four C_LS devices drawn), then
-ac and ac25 where the loop figure passed:
+  | setting | nominal ac, noise, noise25 (15 runs) | faulted ac: rf_w_l_swapped, cf_decimal_slip, postamp_tail_width_slip (15) | model receiver deck (5) |
+  |---|---|---|---|
+  | default | ac and noise at tt time out | 15 | tt times out |
+  | pivrel 1e-2 | 15 | rf_w_l_swapped at tt times out | 5 |
+  | pivrel 1e-2, noopiter | 15 | 15 | 5 |
+  | noopiter | ac and noise at fast_cold time out | 15 | fast_cold times out |
 
-| attempt | pm_deg | t100_db | other figures at slow_hot |
-|---|---|---|---|
-| as drawn, four C_LS devices | 43.90 | 19.91 | bw 10.30 GHz, hf25 -9.10 dB, irn 0.820 uA |
-| Q2 Nx 8 to 6 | 45.27 | 19.85 | |
-| Q2 Nx 8 to 4 | 46.42 | 19.76 | bw 10.18 GHz, hf25 -9.03 dB, irn 0.823 uA |
-| Q2 Nx 8 to 2 | 46.96 | 19.53 | |
-| Q2 at 3 mA (MT 60 fingers, R_LS 6 um wide) | 46.08 | 19.09 | |
-| Q2 Nx 4 at 2.5 mA (MT 50 fingers, R_LS 5 um wide) | 47.11 | 19.31 | |
-| TAP to VSS halved (Cw55 0.104 pF) | 50.20 | 19.93 | |
-| TAP to VSS removed | 58.66 | 19.95 | |
-| C_LS three devices (24.8 pF), Cw55 0.160 pF | 46.75 | 19.26 | bw 10.18 GHz, hf25 -8.64 dB |
-| C_LS two devices (16.5 pF), Cw55 0.110 pF | 50.13 | 18.15 | bw 9.99 GHz, hf25 -8.36 dB, irn 0.821 uA |
-| C_LS one device (8.25 pF), Cw55 0.060 pF | 54.27 | 16.24 | bw 9.69 GHz, hf25 -8.44 dB, Zt at 100 MHz 0.40 dB up |
+  Every run that finished gave the same figure under every setting (zt,
+  irn, irn25 to the printed digit; the model deck's Zt within 1e-7). The
+  ctle fault's ac25 deck (KLU, unchanged) reached its figure at five
+  corners (hf25 -13.62 to -6.70 dB).
 
-The follower's drive (Q2's emitter count or current) bought 1.4-3.2 deg,
-not enough margin, at more power or base resistance. Two C_LS devices
-were drawn: one device puts the doublet at 125-145 MHz, inside PRBS7's
-band, and lifts Zt at 100 MHz, which hf25 is referred to.
+Attempts, each a scratch copy of the loop and ac25 decks with the merged
+extracted tia_core edited in its netlist (the four-device drawing), then
+the drawn cells where named (`signoff sim` run folders of the five
+corners; pm_deg the worst corner, slow_hot, every time):
 
-Two C_LS devices drawn and extracted (`signoff sim signoff/cutoffset_tia.toml
-loop`, five corners): pm_deg 55.99 tt, 53.85 slow_cold, 50.50 slow_hot,
-60.83 fast_cold, 55.48 fast_hot (43.90-53.13 with four devices), each at
-the last of three crossings (10.2-13.5 GHz). At the six crossings of
-benches/crossings.toml, with the three drawn cells extracted (a scratch
-copy of that configuration with their [[cell]] entries added), 49.39
-(slow_rcbcs_hot) to 63.53 deg (fast_rcwcs_cold), against 42.68 to 55.89
-with four devices. Single benches at one corner each (`signoff sim
-... --corner`), two devices against the clean-clone run of 8d29ffd:
-ac at slow_hot zt 71.33 (71.21) dBohm, bw 9.97 (10.30) GHz; ac at
-slow_cold bw 9.80 (10.24) GHz; ac25 hf25 -8.33 (-9.10) dB at slow_hot,
--5.85 (-5.86) at slow_cold; eye25 47.00 (24.82) mV at slow_hot, 84.19
-(66.47) at slow_cold; eye 197.69 (197.38) mV at tt, 156.01 (155.71) at
-fast_hot; noise 0.821 (0.820) uA and noise25 1.672 (1.696) uA at
-slow_hot; startup 0.253 (0.258) us at slow_cold; hbm 2.40 (2.40) V at
-slow_hot; model_zt 0.156 (0.113) dB at tt, 0.239 (0.163) at slow_hot;
-ctle_flat 0.44, 0.45 and 0.60 dB at tt, slow_cold and fast_cold (0.51
-and 0.60 before at the cold corners); cal at slow_hot on six samples:
-residual 0.25-3.63 mV, rate_shift 2.74-3.58 mV (on other mismatch draws:
-the redrawn core changes the devices that draw them).
+| tia_core | pm_deg worst | hf25 tt | hf25 slow_hot | hf25 worst of tt, fast_cold, fast_hot |
+|---|---|---|---|---|
+| as drawn, four C_LS devices (33 pF) | 43.90 | -2.56 | -9.10 | -2.56 |
+| Q2 Nx 8 to 4 | 46.42 | no operating point | -9.03 | -1.50 |
+| Q2 at 2.5 mA (MT 50 fingers, R_LS 5 um wide) | 45.29 | -2.66 | -8.86 | -2.66 |
+| Q2 at 3 mA (MT 60 fingers, R_LS 6 um wide) | 46.08 | -2.77 | -8.84 | -2.77 |
+| TAP to VSS halved (Cw55 0.104 pF), loop only | 50.20 | | | |
+| TAP to VSS removed, loop only | 58.66 | | | |
+| C_LS three devices (Cw55 0.160 pF) | 46.75 | -2.80 | -8.64 | -2.80 |
+| C_LS three devices, Q2 Nx 6 | 48.09 | -2.89 | -8.39 | -2.89 |
+| C_LS three devices, Q2 at 2.5 mA | 47.99 | -2.95 | -8.51 | -2.95 |
+| C_LS three devices, Q2 Nx 4 | 49.16 | -3.09 | -8.56 | -3.09 |
+| C_LS two devices, drawn | 50.50 | -3.28 | -8.33 | -3.28 |
+| C_LS two devices, Q2 Nx 4 | 52.83 | -3.53 | -8.22 | -3.53 |
+| **C_LS three devices, drawn** | **46.94** | **-2.82** | **-8.62** | **-2.82** |
+
+The follower's drive (Q2's emitter count or current) buys margin at
+about the same cost in hf25 as the smaller C_LS, with more power or base
+resistance, and Nx 4 lost the ac25 operating point at tt. Three devices,
+drawn, leave 1.9 deg of margin on the loop and 0.18 dB on hf25 at tt.
+Drawn, with `signoff sim` at the five corners unless named: pm_deg 52.01
+tt, 50.11 slow_cold, 46.94 slow_hot, 56.74 fast_cold, 51.38 fast_hot,
+each at the last of three crossings; at the six crossings of
+benches/crossings.toml with the three drawn cells extracted (a scratch
+copy of that configuration with their [[cell]] entries added) 45.72
+(slow_rcbcs_hot) to 59.47 deg (fast_rcwcs_cold), against 42.68 to 55.89
+with four devices. hf25 -0.74 fast_cold, -1.41 fast_hot, -5.74 slow_cold;
+eye25 109.87 tt, 74.34 slow_cold, 36.44 slow_hot, 120.16 fast_cold,
+104.54 fast_hot mV; eye 197.30, 215.31, 163.22, 199.89, 155.62 mV; bw
+10.04-10.85 GHz; noise 0.598-0.820 uA; noise25 1.129-1.683 uA; model_zt
+0.079-0.186 dB (0.131 at tt).

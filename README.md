@@ -54,11 +54,11 @@ Light makes OUTP-OUTN positive; a higher DAC code makes it more positive.
 ## Results
 
 Spec tables of `signoff run signoff/cutoffset_tia.toml` as `.ci/run` ran it
-on a clean clone of commit 8d29ffd on 2026-12-27 (the five corners of
+on a clean clone of commit 00f360e on 2026-12-28 (the five corners of
 `signoff/corners.toml`; that run ended SIGNOFF OPEN, the spec check 23 of
-26 items in 641 s and the faults 4 of 5 caught, every failure in
+26 items in 607 s and the faults 4 of 5 caught, every failure in
 `signoff/pending`; the three drawn cells' configurations SIGNOFF PASS;
-"CI took 848 s" on eight cores). **esd_sec1, esd_sec2 and tia_core are
+"CI took 777 s" on eight cores). **esd_sec1, esd_sec2 and tia_core are
 simulated from their extracted layouts** (drawn by `make layout`,
 extracted by `signoff extract` with capacitance only, and each device's
 parallel fingers merged into one instance with their capacitance kept by
@@ -74,62 +74,62 @@ names it.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| zt: transimpedance into 100 ohm differential, 100 MHz | >= 66 dBohm | 72.35 | 70.38 | fast_hot | met |
-| bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 10.61 | 10.24 | slow_cold | met |
+| zt: transimpedance into 100 ohm differential, 100 MHz | >= 66 dBohm | 72.41 | 70.46 | fast_hot | met |
+| bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 10.39 | 10.04 | slow_cold | met |
 | noise: input-referred noise, rms, 10 MHz-5 GHz | <= 0.9 uA | 0.682 | 0.820 | slow_hot | met |
-| eye: vertical opening, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | >= 60 mV | 197.38 | 155.71 | fast_hot | met |
-| offset: residual after calibration, every sample | <= 5 mV | 0.08-3.02 | 3.02 | slow_cold sample 1 | met |
+| eye: vertical opening, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | >= 60 mV | 197.30 | 155.62 | fast_hot | met |
+| offset: residual after calibration, every sample | <= 5 mV | 0.07-3.19 | 3.19 | slow_hot sample 5 | met |
 | cal_time: 100 MHz cycles to done, every sample | <= 40 | 33 | 33 | every sample | met |
 | power: both supplies, PRBS7 run | <= 90 mW | 67.77 | 67.77 | tt | met |
-| vce: largest HBT collector-emitter voltage, PRBS7 run | <= 1.5 V | 1.325 | 1.413 | slow_cold | met |
+| vce: largest HBT collector-emitter voltage, PRBS7 run | <= 1.5 V | 1.326 | 1.413 | slow_cold | met |
 | function_tt, function: bit errors at the best phase | 0 | 0 | 0 | all | met |
-| stability: TIA loop phase margin with its input network | >= 45 deg | 95.3 | 90.5 | slow_hot | met |
-| startup: settling after a 10 us supply ramp, dark | <= 2 us | 0.212 | 0.258 | slow_cold | met |
-| model_zt: real-number model against the transistors, Zt at 100 MHz | <= 1 dB | 0.113 | 0.163 | slow_hot | met |
+| stability: TIA loop phase margin with its input network, every unity crossing | >= 45 deg | 52.0 | 46.9 | slow_hot | met |
+| startup: settling after a 10 us supply ramp, dark | <= 2 us | 0.207 | 0.253 | slow_cold | met |
+| model_zt: real-number model against the transistors, Zt at 100 MHz | <= 1 dB | 0.131 | 0.186 | slow_hot | met |
 | logic_bench, logic_reset: failed checks, unknown outputs (Icarus) | 0, 0 | 0, 0 | | no corner | met |
 | flow_drc, flow_setup, flow_hold: stock OpenROAD flow of cal_fsm, slow and fast, 5% derate | 0, >= 0 ns, >= 0 ns | 0, 7.065, 0.099 | | the flow's corners | met |
-| bw_stretch: -3 dB bandwidth | >= 7 GHz | 10.61 | 10.24 | slow_cold | met (stretch) |
+| bw_stretch: -3 dB bandwidth | >= 7 GHz | 10.39 | 10.04 | slow_cold | met (stretch) |
 | hbm: peak TIA input voltage, unpowered, 1 kV HBM, both polarities | <= 2.5 V | 2.16 | 2.40 | slow_hot | met (stretch) |
+
+The loop gain crosses unity three times at every corner. It falls
+through unity at 2.9-4.6 GHz (92-104 deg of margin), the line's resonance
+lifts it above unity again at 7.3-7.8 GHz, and it falls a last time at
+10.1-13.2 GHz, where the margin is smallest (scripts/loop_pm.py judges
+every crossing).
 
 ### 25 Gb/s (RATE high, the project's own rows)
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| zt25: transimpedance at 100 MHz | >= 66 dBohm | 72.30 | 70.34 | fast_hot | met |
-| hf25: Zt at 12.5 GHz less Zt at 100 MHz | >= -3 dB | -2.56 | -9.10 | slow_hot | missed at slow_hot and slow_cold (-5.86), pending |
-| eye25: vertical opening, PRBS7 25 Gb/s, 10 ps edges | >= 60 mV | 102.21 | 24.82 | slow_hot | missed at slow_hot, pending |
+| zt25: transimpedance at 100 MHz | >= 66 dBohm | 72.36 | 70.42 | fast_hot | met |
+| hf25: Zt at 12.5 GHz less Zt at 100 MHz | >= -3 dB | -2.82 | -8.62 | slow_hot | missed at slow_hot and slow_cold (-5.74), pending |
+| eye25: vertical opening, PRBS7 25 Gb/s, 10 ps edges | >= 60 mV | 109.87 | 36.44 | slow_hot | missed at slow_hot, pending |
 | function25: bit errors at the best phase | 0 | 0 | 0 | all | met |
-| noise25: input-referred noise, rms, 10 MHz-12.5 GHz | <= 2.5 uA | 1.320 | 1.696 | slow_hot | met |
-| power25: both supplies, 25 Gb/s PRBS7 run | <= 90 mW | 67.87 | 67.87 | tt | met |
-| vce25: largest HBT collector-emitter voltage, 25 Gb/s run | <= 1.5 V | 1.285 | 1.378 | fast_cold | met |
-| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.15-3.95 | 3.95 | slow_hot sample 2 | missed, pending: each RATE edge swings the boost switch's bias through C_S; a fix (its bias resistors to VSS) met the row but stalled noise25's operating point before the bleed's resistor, design notes |
+| noise25: input-referred noise, rms, 10 MHz-12.5 GHz | <= 2.5 uA | 1.319 | 1.683 | slow_hot | met |
+| power25: both supplies, 25 Gb/s PRBS7 run | <= 90 mW | 67.86 | 67.86 | tt | met |
+| vce25: largest HBT collector-emitter voltage, 25 Gb/s run | <= 1.5 V | 1.284 | 1.378 | fast_cold | met |
+| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.10-3.77 | 3.77 | slow_hot sample 4 | missed, pending: each RATE edge swings the boost switch's bias through C_S; a fix (its bias resistors to VSS) met the row but stalled noise25's operating point before the bleed's resistor, design notes |
 
 The ESD line is free of the 14-15 GHz mode that it had: the largest group
-delay of Zt over 1-20 GHz is 90-167 ps near 7.7-9.9 GHz with RATE low
+delay of Zt over 1-20 GHz is 91-153 ps near 7.9-9.7 GHz with RATE low
 (398 ps at 14.3 GHz before), and Zt's peaking above its 100 MHz value is
-0.05-2.05 dB (fast_cold the largest). With RATE high the boost peaks the
-response by 4.5-7.3 dB near 10 GHz. The hf25 and eye25 misses come from
-the line's cut-off at slow_hot, which the ctle's single boost zero cannot
-lift to 12.5 GHz without peaking the band below; the attempts are in the
-design notes. tia_core's bleed now runs through R_MBD (300 ohm, bypassed
-by 0.5 pF), which makes the solver's operating point converge on every
-deck, sample and crossing tried; its wiring cost eye25 3.6 mV at slow_hot
-(28.41 mV before) and 1.1 mV at slow_cold (design notes, Operating point:
-The bleed's resistor).
+0.03-1.96 dB (fast_cold the largest). With RATE high the boost peaks the
+response by 4.1-7.2 dB at 7.2-9.2 GHz. The hf25 and eye25 misses come
+from the line's cut-off at slow_hot, which the ctle's single boost zero
+cannot lift to 12.5 GHz without peaking the band below; the attempts are
+in the design notes.
 
-The untrimmed offset is -26.0 to +46.9 mV over the 30 samples (the
-merged netlists and R_MBD change the devices that draw the mismatch
-samples; -18.0 to +28.9 mV in the run of 6f85417), and the DAC still reaches beyond it by at least 14.4 mV
-(dac_spare_mv, fast_cold sample 2); the ctle's own offset is -6.7 to
-+9.8 mV at its output. Planted faults, each a patch applied by signoff to a
-copy, and their verdicts in the same run: postamp_tail_width_slip (zt
-54.64-60.62 dBohm at the five corners), cf_decimal_slip (bw
-0.19-0.23 GHz), rf_w_l_swapped (zt 50.92-53.75 dBohm, now with an
-operating point at every corner) and cal_keep_on_wrong_level (335 failed
-checks) were caught; ctle_switch_gate_on_pkb took hf25 to -6.24 to
--14.08 dB at the five corners (-8.46 at tt) but cannot be counted while
-hf25 fails unfaulted (listed in `signoff/pending`);
-esd_nmos_drain_via_missing was caught in esd_sec1's own configuration.
+The untrimmed offset is -46.1 to +38.9 mV over the 30 samples, and the
+DAC still reaches beyond it by at least 17.5 mV (dac_spare_mv, fast_cold
+sample 3); the ctle's own offset is -8.4 to +6.6 mV at its output.
+Planted faults, each a patch applied by signoff to a copy, and their
+verdicts in the same run: postamp_tail_width_slip (zt 54.78-60.70 dBohm
+at the five corners), cf_decimal_slip (bw 0.19-0.22 GHz), rf_w_l_swapped
+(zt 51.72-54.83 dBohm) and cal_keep_on_wrong_level (335 failed checks)
+were caught; ctle_switch_gate_on_pkb took hf25 to -6.70 to -13.62 dB at
+the five corners (-8.75 at tt) but cannot be counted while hf25 fails
+unfaulted (listed in `signoff/pending`); esd_nmos_drain_via_missing was
+caught in esd_sec1's own configuration.
 
 The datasheet, `docs/datasheet.md`, still carries the figures of the
 10 Gb/s receiver before the ctle and the re-sized line (its run is named
@@ -146,16 +146,17 @@ hf25, eye25 and rate_shift and the fault that hf25 hides; the post-amp
 pair's VCB over the 25 Gb/s run; the ctle's flatness in the 10 Gb/s
 mode; the cells not drawn yet and the model's missing boost; the
 comparator's hysteresis snap (the cal deck still needs XSPICE's trtol of
-1); and the kit's chip-level density items on the routed cal_fsm.
+1) and its resolve time on one sample; and the kit's chip-level density
+items on the routed cal_fsm.
 
 CI time: `.ci/run` prints, after the signoff runs, the core-seconds of
 every bench, fault and drawn cell's check from their run folders
 (scripts/ci_ledger.py), then its own time. In the run above every
-configuration together took 5,495 core-seconds (cal 2,607 for 30 runs of
-66-107 s, eye 681, eye25 613, model 304, the faults 583), against the
-10,000 allowed; the clean-clone run of 9274b4b before it took 5,585
-("CI took 864 s"). About 50 minutes estimated for the whole `.ci/run` on
-two cores (design notes, CI within its bound: Two clean-clone runs).
+configuration together took 5,142 core-seconds (cal 2,686 for 30 runs,
+90 s a run on average, eye 770, eye25 451, the faults 385, model 220),
+against the 10,000 allowed. About 45 minutes estimated for the whole
+`.ci/run` on two cores (design notes, CI within its bound: Two
+clean-clone runs).
 
 ## Set-up and use
 
@@ -208,6 +209,7 @@ the one list of what is not met or not built yet; CI prints it.
 | `benches/hbt_vce.inc` | the list of every HBT's collector and emitter for vce_max_v, used by both eye decks |
 | `benches/crossings.toml` | the crossings of the specification's ranges, run once outside CI by `make crossings` |
 | `scripts/prbs7.py`, `scripts/eye.py`, `scripts/eye_plot.py` | PRBS7 stimulus at 10 and 25 Gb/s, eye measurement, eye plot |
+| `scripts/loop_pm.py` | the loop deck's phase margin, the smallest over every unity crossing of the loop gain |
 | `scripts/merge_fingers.py`, `layout/extract.toml` | the drawn cells' extracted netlists with each device's fingers merged (`make merged`), which every configuration simulates |
 | `scripts/ci_ledger.py` | the ledger of core-seconds that `.ci/run` prints from the signoff run folders |
 | `rtl/cal_fsm.sv` | the calibration state machine (synthesisable, sg13g2_stdcell at VDDL) |

@@ -2734,3 +2734,24 @@ eye25 109.87 tt, 74.34 slow_cold, 36.44 slow_hot, 120.16 fast_cold,
 104.54 fast_hot mV; eye 197.30, 215.31, 163.22, 199.89, 155.62 mV; bw
 10.04-10.85 GHz; noise 0.598-0.820 uA; noise25 1.129-1.683 uA; model_zt
 0.079-0.186 dB (0.131 at tt).
+
+Clean-clone runs (`.ci/run` on fresh clones with an empty HOME, eight
+cores). 2decbb3 (two C_LS devices, default solver settings) failed: the
+noise25 deck at tt found no operating point and was still in ngspice's
+transient op at signoff's 30-minute time-out; every other row and fault
+gave its figure, and "CI took 2579 s". 00f360e (three devices, pivrel
+1e-2 with noopiter) passed, SIGNOFF OPEN for the receiver (hf25, eye25,
+rate_shift and the ctle fault in `signoff/pending`) and SIGNOFF PASS for
+the three drawn cells, in 777 s and 5,142 core-seconds (cal 2,686, eye
+770, eye25 451, the faults 385, model 220, noise25 111); the figures of
+the `signoff sim` runs above to the printed digit. Against the run of
+8d29ffd: zt 72.41 / 70.46 (tt / worst) against 72.35 / 70.38 dBohm, bw
+10.39 / 10.04 against 10.61 / 10.24 GHz, noise 0.682 / 0.820 both, eye
+197.30 / 155.62 against 197.38 / 155.71 mV, stability 52.0 / 46.9 deg
+(every crossing) against 95.3 / 90.5 (the first crossing only), model_zt
+0.131 / 0.186 against 0.113 / 0.163 dB, zt25 72.36 / 70.42 against 72.30
+/ 70.34, hf25 -2.82 / -8.62 against -2.56 / -9.10 dB, eye25 109.87 /
+36.44 against 102.21 / 24.82 mV, noise25 1.319 / 1.683 against 1.320 /
+1.696 uA, rate_shift 0.10-3.77 against 0.15-3.95 mV (other mismatch
+draws: the redrawn core changes the devices that draw them); power,
+power25, vce, vce25, startup and hbm moved by 0.01 or less.

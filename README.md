@@ -78,7 +78,7 @@ names it.
 | bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 10.39 | 10.04 | slow_cold | met |
 | noise: input-referred noise, rms, 10 MHz-5 GHz | <= 0.9 uA | 0.682 | 0.820 | slow_hot | met |
 | eye: vertical opening, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | >= 60 mV | 197.30 | 155.62 | fast_hot | met |
-| offset: residual after calibration, every sample | <= 5 mV | 0.07-3.19 | 3.19 | slow_hot sample 5 | met |
+| offset: residual after calibration, at the temperature and supply of the calibration, every sample | <= 5 mV | 0.52-2.40 | 3.19 | slow_hot sample 5 | met |
 | cal_time: 100 MHz cycles to done, every sample | <= 40 | 33 | 33 | every sample | met |
 | power: both supplies, PRBS7 run | <= 90 mW | 67.77 | 67.77 | tt | met |
 | vce: largest HBT collector-emitter voltage, PRBS7 run | <= 1.5 V | 1.326 | 1.413 | slow_cold | met |
@@ -90,6 +90,12 @@ names it.
 | flow_drc, flow_setup, flow_hold: stock OpenROAD flow of cal_fsm, slow and fast, 5% derate | 0, >= 0 ns, >= 0 ns | 0, 7.065, 0.099 | | the flow's corners | met |
 | bw_stretch: -3 dB bandwidth | >= 7 GHz | 10.39 | 10.04 | slow_cold | met (stretch) |
 | hbm: peak TIA input voltage, unpowered, 1 kV HBM, both polarities | <= 2.5 V | 2.16 | 2.40 | slow_hot | met (stretch) |
+
+The offset row's tt column gives the six tt samples (0.07-3.19 mV over
+all 30). The trimmed offset holds at the temperature and supply of the
+calibration. It moves with temperature afterwards, past 5 mV on some
+samples over 0-85 C, and a new calibration (RST_N low, then high, with
+the laser dark) restores it.
 
 The loop gain crosses unity three times at every corner. It falls
 through unity at 2.9-4.6 GHz (92-104 deg of margin), the line's resonance
@@ -108,7 +114,10 @@ every crossing).
 | noise25: input-referred noise, rms, 10 MHz-12.5 GHz | <= 2.5 uA | 1.319 | 1.683 | slow_hot | met |
 | power25: both supplies, 25 Gb/s PRBS7 run | <= 90 mW | 67.86 | 67.86 | tt | met |
 | vce25: largest HBT collector-emitter voltage, 25 Gb/s run | <= 1.5 V | 1.284 | 1.378 | fast_cold | met |
-| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.10-3.77 | 3.77 | slow_hot sample 4 | missed, pending: each RATE edge swings the boost switch's bias through C_S; a fix (its bias resistors to VSS) met the row but stalled noise25's operating point before the bleed's resistor, design notes |
+| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.10-0.56 | 3.77 | slow_hot sample 4 | missed, pending: each RATE edge swings the boost switch's bias through C_S; a fix (its bias resistors to VSS) met the row but stalled noise25's operating point before the bleed's resistor, design notes |
+
+The rate_shift row's tt column gives the six tt samples (0.10-3.77 mV
+over all 30).
 
 The ESD line is free of the 14-15 GHz mode that it had: the largest group
 delay of Zt over 1-20 GHz is 91-153 ps near 7.9-9.7 GHz with RATE low
@@ -119,9 +128,10 @@ from the line's cut-off at slow_hot, which the ctle's single boost zero
 cannot lift to 12.5 GHz without peaking the band below; the attempts are
 in the design notes.
 
-The untrimmed offset is -46.1 to +38.9 mV over the 30 samples, and the
-DAC still reaches beyond it by at least 17.5 mV (dac_spare_mv, fast_cold
-sample 3); the ctle's own offset is -8.4 to +6.6 mV at its output.
+The untrimmed offset is -46.1 to +38.9 mV over the 30 samples, and on
+every sample the DAC's end codes take OUTP-OUTN at least 17.5 mV and a
+step past zero on either side (dac_spare_mv, fast_cold sample 3 the
+least); the ctle's own offset is -8.4 to +6.6 mV at its output.
 Planted faults, each a patch applied by signoff to a copy, and their
 verdicts in the same run: postamp_tail_width_slip (zt 54.78-60.70 dBohm
 at the five corners), cf_decimal_slip (bw 0.19-0.22 GHz), rf_w_l_swapped
@@ -131,9 +141,8 @@ the five corners (-8.75 at tt) but cannot be counted while hf25 fails
 unfaulted (listed in `signoff/pending`); esd_nmos_drain_via_missing was
 caught in esd_sec1's own configuration.
 
-The datasheet, `docs/datasheet.md`, still carries the figures of the
-10 Gb/s receiver before the ctle and the re-sized line (its run is named
-there); its pins include RATE.
+The datasheet, `docs/datasheet.md`, gives the same run's figures with
+the operating conditions, the curves and the optical sensitivity.
 
 ![PRBS7 eye at tt](docs/eye_tt.png)
 

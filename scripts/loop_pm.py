@@ -1,53 +1,30 @@
 #!/usr/bin/env python3
-"""Phase margin of the TIA loop from the loop deck's loop gain T(f).
-
-Every unity crossing of |T| is judged, falling or rising, and pm_deg is the
-smallest margin among them. The margin at a crossing is 180 - |phase(T)|,
-with the phase unwrapped from the sweep's lowest frequency, where T must be
-a negative-feedback loop gain (|T| > 1 and a phase within 90 deg of 0).
+"""Phase margin of the TIA loop: the smallest 180 - |phase(T)| over every
+unity crossing of |T|, falling or rising, with the phase unwrapped from the
+sweep's lowest frequency, where T must be a negative-feedback loop gain
+(|T| > 1 and a phase within 90 deg of 0).
 
 Usage: loop_pm.py FILE, FILE written by ngspice `wrdata FILE t` of the
-complex loop gain: frequency in Hz, Re T, Im T a line. A relative FILE is
-read from $SIGNOFF_DIR when that is set.
+complex loop gain (frequency, Re T, Im T); a relative FILE is read from
+$SIGNOFF_DIR when that is set.
 """
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from eye import resolve  # noqa: E402
+from model_fit import ModelFitError, read_columns  # noqa: E402
+
 
 class LoopInputError(Exception):
-    """The loop gain file cannot be measured."""
-
-
-def resolve(name):
-    p = Path(name)
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    return Path(run_dir) / p if run_dir and not p.is_absolute() else p
+    """The loop gain cannot be measured."""
 
 
 def load(path):
-    """Frequency and complex T of a wrdata file, checked."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoopInputError(f"{path}: no such file")
-    rows = []
-    for n, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        cols = line.split()
-        if not cols:
-            continue
-        try:
-            if len(cols) != 3:
-                raise ValueError
-            rows.append(tuple(float(c) for c in cols))
-        except ValueError:
-            raise LoopInputError(f"{path}:{n}: not three numbers: {line.strip()[:60]!r}")
-    if len(rows) < 2:
-        raise LoopInputError(f"{path}: {'empty' if not rows else 'one row'}")
-    f, re_t, im_t = np.array(rows).T
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(re_t)) and np.all(np.isfinite(im_t))):
-        raise LoopInputError(f"{path}: non-finite value")
+    """Frequency and complex T of a wrdata file."""
+    f, re_t, im_t = read_columns(path, 3).T
     if f[0] <= 0 or np.any(np.diff(f) <= 0):
         raise LoopInputError(f"{path}: frequency not positive and strictly increasing")
     return f, re_t + 1j * im_t
@@ -90,7 +67,7 @@ def main(argv=None):
         if len(argv) != 1 or argv[0].startswith("-"):
             raise ValueError("usage: loop_pm.py FILE")
         pm, fu, count = measure(*load(resolve(argv[0])))
-    except (ValueError, LoopInputError) as e:
+    except (ValueError, LoopInputError, ModelFitError) as e:
         sys.exit(f"loop_pm.py: error: {e}")
     print(f"pm_deg = {pm:.3f}")
     print(f"fu_ghz = {fu / 1e9:.4f}")

@@ -1,5 +1,3 @@
-"""Loop phase margin over every unity crossing, on loop gains with a known
-answer, the real ngspice wrdata format, and inputs that must fail."""
 import re
 import subprocess
 import sys
@@ -137,12 +135,12 @@ def test_loop_gains_that_cannot_be_judged(tmp_path, case, message):
 
 @pytest.mark.parametrize("text, message", [
     (None, "no such file"),
-    ("", "empty"),
-    (" 1e7 9.1 -5.7\n 1e8 nonsense 2\n", "not three numbers"),
-    (" 1e7 9.1\n 1e8 2.0\n", "not three numbers"),
-    (" 1e7 9.1 -5.7\n", "one row"),
+    ("", "0 rows"),
+    (" 1e7 9.1 -5.7\n 1e8 nonsense 2\n", "not numbers"),
+    (" 1e7 9.1\n 1e8 2.0\n", "2 columns, expected 3"),
+    (" 1e7 9.1 -5.7\n", "1 rows"),
     (" 1e8 9.1 -5.7\n 1e7 2.0 -1.0\n", "strictly increasing"),
-    (" 1e7 9.1 -5.7\n 1e8 nan 1.0\n", "non-finite"),
+    (" 1e7 9.1 -5.7\n 1e8 nan 1.0\n", "not finite"),
 ])
 def test_bad_input_fails(tmp_path, text, message):
     path = tmp_path / "loop.dat"

@@ -29,12 +29,14 @@ xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
 * Sparse, ngspice's default solver, as the noise deck: with KLU the operating
 * point at tt failed, nominal and with RF's w and l exchanged, where Sparse
 * converges (design notes, Operating point: The bleed's resistor)
-* Sparse's relative pivot threshold 1e-2 (default 1e-3), and gmin stepping
-* with no direct iteration first: of four settings tried, the only one under
-* which the ac, noise, noise25 and model receiver decks and the three faulted
-* ac decks all reached their figures at five corners (design notes, TIA loop
-* at every unity crossing)
-.option pivrel=1e-2 noopiter
+* Sparse's relative pivot threshold 2e-2 (default 1e-3), and gmin stepping
+* with no direct iteration first. The receiver's other Sparse decks take
+* 1e-2 (benches/noise.sp, its note); with 1e-2 here the faulted receiver of
+* rf_w_l_swapped lost its operating point at slow_hot once Q2 of tia_core
+* had six emitters, and 2e-2 was one of two settings of nine under which the
+* nominal and the three faulted ac decks all reached their figures at five
+* corners (design notes, TIA loop with the receiver's loads)
+.option pivrel=2e-2 noopiter
 .control
 op
 ac dec 100 1e7 3e10

@@ -19,8 +19,10 @@ ipd vpd pad dc 25u ac 1
 ccmp cmp 0 5f
 * DAC code 100000 (mid-scale); RATE high
 xrx pad outp outn cmp vddl 0 0 0 0 0 vddl iref vdd vddl 0 rx_top
-* KLU as the linear solver (design notes, CI time with the 25 Gb/s mode)
-.option klu
+* the noise deck's solver settings (its note): with KLU the operating point at
+* tt failed once Q2 of tia_core had six emitters (design notes, TIA loop
+* with the receiver's loads)
+.option pivrel=1e-2 noopiter
 .control
 op
 ac dec 100 1e7 3e10

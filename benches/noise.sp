@@ -9,7 +9,11 @@ ipd vpd pad dc 25u ac 1
 * CMP drives one logic input: 5 fF of gate and wire
 ccmp cmp 0 5f
 xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
-* solver settings as the ac deck (benches/ac.sp)
+* Sparse's relative pivot threshold 1e-2 (default 1e-3), and gmin stepping
+* with no direct iteration first: of four settings tried, the only one under
+* which the ac, noise, noise25 and model receiver decks and the three faulted
+* ac decks all reached their figures at five corners (design notes, TIA loop
+* at every unity crossing); the ac deck has since moved to 2e-2 (its note)
 .option pivrel=1e-2 noopiter
 .control
 op

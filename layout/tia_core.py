@@ -31,7 +31,8 @@ RLS_W, RLS_L = 4.0, 2.2        # level shift (rppd)
 CC2_W = 30.0                   # Q2's collector decoupling (cmim)
 CLS_W, CLS_N = 74.0, 3         # level-shift bypass: 3 cmim in a row, 24.8 pF
                                # (the kit allows 5625 um2 a MIM device)
-NX = 8                         # emitters of Q1, Q1C and Q2
+NX = 8                         # emitters of Q1 and Q1C
+NX2 = 6                        # emitters of Q2 (the follower)
 MB_W, MB_L, MB_NG = 300.0, 0.5, 30   # bleed (pmosHV)
 MT_W, MT_L, MT_NG = 400.0, 1.0, 40   # TAP sink (nmosHV)
 RMBD_W, RMBD_L = 4.0, 4.5      # MB's drain resistor (rppd), right of MB
@@ -45,6 +46,9 @@ E_Y = (-0.785, 0.77)
 C_Y = (1.02, 1.46)
 B_Y = (-1.26, -1.02)
 E_X = (-0.925, 13.875)
+# the same for Q2's Nx = 6: 1.85 um less a emitter to the right
+NB2 = (-3.35, -3.33, 12.6, 3.78)
+E_X2 = (-0.925, 10.175)
 
 
 def rppd(w, l, x, y):
@@ -68,6 +72,7 @@ def cmim(w, x, y):
 
 
 npn = c.pcell("npn13G2", {"Nx": str(NX)})
+npn2 = c.pcell("npn13G2", {"Nx": str(NX2)})
 
 # ---- MT, the TAP sink: gate bar and drain bus (TAP trunk) on top ----------
 mx, my = 8.0, 3.0
@@ -81,8 +86,9 @@ gap = 1.0
 q1x = qx
 q1cx = q1x + (NB[2] - NB[0]) + gap
 q2x = q1cx + (NB[2] - NB[0]) + gap
-for x in (q1x, q1cx, q2x):
+for x in (q1x, q1cx):
     c.place(npn, x, qy)
+c.place(npn2, q2x, qy)
 
 # ---- input row: R_IN, RF, C_F under Q1's base strip ------------------------
 top_y = min(qy + NB[1] - 1.11, 19.0)          # R_IN's and RF's upper terminals (Metal1)
@@ -183,8 +189,8 @@ c.box("Metal1", g2[0], qy + C_Y[1], g2[1], rc_b[3])
 rc2_x = q2x + 4.0
 rc2_b, rc2_t = rppd(RC2_W, RC2_L, rc2_x, rc_y)
 c.box("Metal1", rc2_x + 0.5, qy + C_Y[0], rc2_x + 1.5, rc2_b[3])
-c.box("Metal2", q2x + E_X[1], qy + E_Y[0], q2x + NB[2] + 1.0, qy + E_Y[1])
-c.label("Metal2", "OUT", q2x + NB[2] + 0.5, qy, w=0.5, h=0.5)
+c.box("Metal2", q2x + E_X2[1], qy + E_Y[0], q2x + NB2[2] + 1.0, qy + E_Y[1])
+c.label("Metal2", "OUT", q2x + NB2[2] + 0.5, qy, w=0.5, h=0.5)
 
 # VDD: RC's and RC2's upper ends to the ntap bus of MB on Metal1
 vy = (vdd[1], vdd[3])
@@ -237,7 +243,7 @@ ls_y = trunk[1] + 0.97                         # lower end on the trunk
 ls_b, ls_t = rppd(RLS_W, RLS_L, ls_x, ls_y)
 c.via_stack("Metal1", "Metal2", ls_b[0], ls_b[1], ls_b[2], ls_b[3])
 c.box("Metal2", ls_b[0], trunk[1], ls_b[2], ls_b[3])
-cl_x = max(trunk[2], q2x + NB[2] + 1.0) + 4.0
+cl_x = max(trunk[2], q2x + NB2[2] + 1.0) + 4.0
 cl_y = my - 2.0
 cl_m5, cl_tm = cmim(CLS_W, cl_x, cl_y)
 # the other CLS devices to its right, plates joined across the gaps:

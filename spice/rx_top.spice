@@ -34,8 +34,14 @@ xline PAD N2 VDD VSS rx_line
 xclamp VDD VSS rail_clamp
 xbias IREF VBN VBP VBCAS VBCAS2 VDD VSS bias_tree
 
-* TIA: OUT and FB (the feedback network's end) join here, on TIA_OUT.
-xtia N2 TIA_OUT TIA_OUT VDD VSS VBCAS VBN VBP tia_core
+* TIA: OUT and FB (the feedback network's end) join here, on TIA_OUT,
+* through the loop's probe point: VLOOP (0 V, from the follower's side to
+* FB) is a wire and ILOOP (0 A into TIA_OUT) an open in every deck but
+* benches/loop.sp, which gives them AC to open the loop by Tian's method
+* with all of the receiver's loads on it.
+xtia N2 TIA_OUT TIA_FB VDD VSS VBCAS VBN VBP tia_core
+vloop TIA_OUT TIA_FB dc 0 ac 0
+iloop VSS TIA_OUT dc 0 ac 0
 xlpf TIA_OUT REF SIG VSS ref_lpf
 * TIA_OUT falls with light and drives the inverting input (SIG on INN) of the
 * ctle, which is non-inverting from INP to OUTP like the post-amp, so light

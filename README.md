@@ -54,11 +54,12 @@ Light makes OUTP-OUTN positive; a higher DAC code makes it more positive.
 ## Results
 
 Spec tables of `signoff run signoff/cutoffset_tia.toml` as `.ci/run` ran it
-on a clean clone of commit 00f360e on 2026-12-28 (the five corners of
+on a clean clone of commit 1e8645d on 2026-12-28 (the five corners of
 `signoff/corners.toml`; that run ended SIGNOFF OPEN, the spec check 23 of
-26 items in 607 s and the faults 4 of 5 caught, every failure in
-`signoff/pending`; the three drawn cells' configurations SIGNOFF PASS;
-"CI took 777 s" on eight cores). **esd_sec1, esd_sec2 and tia_core are
+26 items in 836 s and the faults 4 of 5 caught, every failure in
+`signoff/pending`; the three drawn cells' configurations and
+`signoff/crossings.toml` SIGNOFF PASS; "CI took 1202 s" on eight
+cores). **esd_sec1, esd_sec2 and tia_core are
 simulated from their extracted layouts** (drawn by `make layout`,
 extracted by `signoff extract` with capacitance only, and each device's
 parallel fingers merged into one instance with their capacitance kept by
@@ -75,55 +76,60 @@ names it.
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
 | zt: transimpedance into 100 ohm differential, 100 MHz | >= 66 dBohm | 72.41 | 70.46 | fast_hot | met |
-| bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 10.39 | 10.04 | slow_cold | met |
-| noise: input-referred noise, rms, 10 MHz-5 GHz | <= 0.9 uA | 0.682 | 0.820 | slow_hot | met |
-| eye: vertical opening, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | >= 60 mV | 197.30 | 155.62 | fast_hot | met |
-| offset: residual after calibration, at the temperature and supply of the calibration, every sample | <= 5 mV | 0.52-2.40 | 3.19 | slow_hot sample 5 | met |
+| bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 10.30 | 9.97 | slow_cold | met |
+| noise: input-referred noise, rms, 10 MHz-5 GHz | <= 0.9 uA | 0.683 | 0.822 | slow_hot | met |
+| eye: vertical opening, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | >= 60 mV | 197.21 | 155.58 | fast_hot | met |
+| offset: residual after calibration, at the temperature and supply of the calibration, every sample | <= 5 mV | 0.53-2.41 | 3.20 | slow_hot sample 5 | met |
 | cal_time: 100 MHz cycles to done, every sample | <= 40 | 33 | 33 | every sample | met |
-| power: both supplies, PRBS7 run | <= 90 mW | 67.77 | 67.77 | tt | met |
+| power: both supplies, PRBS7 run | <= 90 mW | 67.68 | 67.68 | tt | met |
 | vce: largest HBT collector-emitter voltage, PRBS7 run | <= 1.5 V | 1.326 | 1.413 | slow_cold | met |
 | function_tt, function: bit errors at the best phase | 0 | 0 | 0 | all | met |
-| stability: TIA loop phase margin with its input network, every unity crossing | >= 45 deg | 52.0 | 46.9 | slow_hot | met |
-| startup: settling after a 10 us supply ramp, dark | <= 2 us | 0.207 | 0.253 | slow_cold | met |
-| model_zt: real-number model against the transistors, Zt at 100 MHz | <= 1 dB | 0.131 | 0.186 | slow_hot | met |
+| stability: TIA loop phase margin with its input network and the receiver's loads, every unity crossing | >= 45 deg | 51.9 | 46.7 | slow_hot | met |
+| stability_crossings (signoff/crossings.toml): the same at the six crossings of the ranges | >= 45 deg | | 45.5 | slow_rcbcs_hot | met |
+| startup: settling after a 10 us supply ramp, dark | <= 2 us | 0.208 | 0.253 | slow_cold | met |
+| model_zt: real-number model against the transistors, Zt at 100 MHz | <= 1 dB | 0.129 | 0.183 | slow_hot | met |
 | logic_bench, logic_reset: failed checks, unknown outputs (Icarus) | 0, 0 | 0, 0 | | no corner | met |
 | flow_drc, flow_setup, flow_hold: stock OpenROAD flow of cal_fsm, slow and fast, 5% derate | 0, >= 0 ns, >= 0 ns | 0, 7.065, 0.099 | | the flow's corners | met |
-| bw_stretch: -3 dB bandwidth | >= 7 GHz | 10.39 | 10.04 | slow_cold | met (stretch) |
+| bw_stretch: -3 dB bandwidth | >= 7 GHz | 10.30 | 9.97 | slow_cold | met (stretch) |
 | hbm: peak TIA input voltage, unpowered, 1 kV HBM, both polarities | <= 2.5 V | 2.16 | 2.40 | slow_hot | met (stretch) |
 
-The offset row's tt column gives the six tt samples (0.07-3.19 mV over
+The offset row's tt column gives the six tt samples (0.06-3.20 mV over
 all 30). The trimmed offset holds at the temperature and supply of the
 calibration. It moves with temperature afterwards, past 5 mV on some
 samples over 0-85 C, and a new calibration (RST_N low, then high, with
 the laser dark) restores it.
 
-The loop gain crosses unity three times at every corner. It falls
-through unity at 2.9-4.6 GHz (92-104 deg of margin), the line's resonance
-lifts it above unity again at 7.3-7.8 GHz, and it falls a last time at
-10.1-13.2 GHz, where the margin is smallest (scripts/loop_pm.py judges
-every crossing).
+The loop bench opens the TIA's loop inside rx_top, so the loop carries
+every load of the receiver (the offset DAC on VBN among them). The loop
+gain crosses unity three times at every corner and crossing. It falls
+through unity at 2.9-4.6 GHz (90-109 deg of margin), the line's
+resonance lifts it above unity again at 7.2-7.8 GHz, and it falls a last
+time at 10.1-13.4 GHz, where the margin is smallest (scripts/loop_pm.py
+judges every crossing): 46.7 deg at slow_hot and 45.5 deg at the
+crossing slow_rcbcs_hot (ss, HBT wcs, res and cap bcs, 2.375 V, 85 C),
+the row stability_crossings of `signoff/crossings.toml`, which CI runs.
 
 ### 25 Gb/s (RATE high, the project's own rows)
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| zt25: transimpedance at 100 MHz | >= 66 dBohm | 72.36 | 70.42 | fast_hot | met |
-| hf25: Zt at 12.5 GHz less Zt at 100 MHz | >= -3 dB | -2.82 | -8.62 | slow_hot | missed at slow_hot and slow_cold (-5.74), pending |
-| eye25: vertical opening, PRBS7 25 Gb/s, 10 ps edges | >= 60 mV | 109.87 | 36.44 | slow_hot | missed at slow_hot, pending |
+| zt25: transimpedance at 100 MHz | >= 66 dBohm | 72.36 | 70.41 | fast_hot | met |
+| hf25: Zt at 12.5 GHz less Zt at 100 MHz | >= -3 dB | -2.91 | -8.37 | slow_hot | missed at slow_hot and slow_cold (-5.62), pending |
+| eye25: vertical opening, PRBS7 25 Gb/s, 10 ps edges | >= 60 mV | 109.44 | 40.18 | slow_hot | missed at slow_hot, pending |
 | function25: bit errors at the best phase | 0 | 0 | 0 | all | met |
-| noise25: input-referred noise, rms, 10 MHz-12.5 GHz | <= 2.5 uA | 1.319 | 1.683 | slow_hot | met |
-| power25: both supplies, 25 Gb/s PRBS7 run | <= 90 mW | 67.86 | 67.86 | tt | met |
+| noise25: input-referred noise, rms, 10 MHz-12.5 GHz | <= 2.5 uA | 1.320 | 1.679 | slow_hot | met |
+| power25: both supplies, 25 Gb/s PRBS7 run | <= 90 mW | 67.77 | 67.77 | tt | met |
 | vce25: largest HBT collector-emitter voltage, 25 Gb/s run | <= 1.5 V | 1.284 | 1.378 | fast_cold | met |
-| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.10-0.56 | 3.77 | slow_hot sample 4 | missed, pending: each RATE edge swings the boost switch's bias through C_S; a fix (its bias resistors to VSS) met the row but stalled noise25's operating point before the bleed's resistor, design notes |
+| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.10-0.56 | 3.82 | slow_hot sample 4 | missed, pending: each RATE edge swings the boost switch's bias through C_S; a fix (its bias resistors to VSS) met the row but stalled noise25's operating point before the bleed's resistor, design notes |
 
-The rate_shift row's tt column gives the six tt samples (0.10-3.77 mV
+The rate_shift row's tt column gives the six tt samples (0.10-3.82 mV
 over all 30).
 
 The ESD line is free of the 14-15 GHz mode that it had: the largest group
-delay of Zt over 1-20 GHz is 91-153 ps near 7.9-9.7 GHz with RATE low
+delay of Zt over 1-20 GHz is 92-148 ps near 7.9-9.7 GHz with RATE low
 (398 ps at 14.3 GHz before), and Zt's peaking above its 100 MHz value is
 0.03-1.96 dB (fast_cold the largest). With RATE high the boost peaks the
-response by 4.1-7.2 dB at 7.2-9.2 GHz. The hf25 and eye25 misses come
+response by 4.0-7.2 dB at 7.2-9.0 GHz. The hf25 and eye25 misses come
 from the line's cut-off at slow_hot, which the ctle's single boost zero
 cannot lift to 12.5 GHz without peaking the band below; the attempts are
 in the design notes.
@@ -133,11 +139,11 @@ every sample the DAC's end codes take OUTP-OUTN at least 17.5 mV and a
 step past zero on either side (dac_spare_mv, fast_cold sample 3 the
 least); the ctle's own offset is -8.4 to +6.6 mV at its output.
 Planted faults, each a patch applied by signoff to a copy, and their
-verdicts in the same run: postamp_tail_width_slip (zt 54.78-60.70 dBohm
+verdicts in the same run: postamp_tail_width_slip (zt 54.77-60.70 dBohm
 at the five corners), cf_decimal_slip (bw 0.19-0.22 GHz), rf_w_l_swapped
-(zt 51.72-54.83 dBohm) and cal_keep_on_wrong_level (335 failed checks)
-were caught; ctle_switch_gate_on_pkb took hf25 to -6.70 to -13.62 dB at
-the five corners (-8.75 at tt) but cannot be counted while hf25 fails
+(zt 51.71-54.82 dBohm) and cal_keep_on_wrong_level (335 failed checks)
+were caught; ctle_switch_gate_on_pkb took hf25 to -6.93 to -13.37 dB at
+the five corners (-8.84 at tt) but cannot be counted while hf25 fails
 unfaulted (listed in `signoff/pending`); esd_nmos_drain_via_missing was
 caught in esd_sec1's own configuration.
 
@@ -161,11 +167,14 @@ items on the routed cal_fsm.
 CI time: `.ci/run` prints, after the signoff runs, the core-seconds of
 every bench, fault and drawn cell's check from their run folders
 (scripts/ci_ledger.py), then its own time. In the run above every
-configuration together took 5,142 core-seconds (cal 2,686 for 30 runs,
-90 s a run on average, eye 770, eye25 451, the faults 385, model 220),
-against the 10,000 allowed. About 45 minutes estimated for the whole
-`.ci/run` on two cores (design notes, CI within its bound: Two
-clean-clone runs).
+configuration together took 7,670 core-seconds (cal 3,213 for 30 runs,
+107 s a run on average, eye 922, eye25 782, the faults 1,039, model 407,
+the loop 229 at the five corners and 177 at the six crossings), against
+the 10,000 allowed. Most of the rise from the 5,301 core-seconds of the
+run of b41016b is this machine's speed: the eye25 deck at tt took 116 s
+at b41016b and 118 s at 1e8645d here (design notes, TIA loop with the
+receiver's loads). About 70 minutes estimated for the whole `.ci/run` on
+two cores.
 
 ## Set-up and use
 
@@ -231,6 +240,6 @@ the one list of what is not met or not built yet; CI prints it.
 | `scripts/datasheet_plots.py` | the datasheet's curves from a signoff run, `make datasheet-plots` |
 | `docs/datasheet.md` | the datasheet |
 | `tests/` | tests of the measurement code; `tests/faults/` planted faults (patches) |
-| `signoff/` | locked rows and corners, the receiver's configuration, the drawn cells' analog configurations, the pending list |
+| `signoff/` | locked rows and corners, the receiver's configuration, the drawn cells' analog configurations, the loop at the crossings of the ranges (crossings.toml), the pending list |
 | `docs/design-notes.md` | design failures met, with cause and fix; attempts at missed limits; the CI time ledger |
 | `docs/design-review.md` | the review findings DR1-DR35 and the runs that show them fixed |

@@ -7,13 +7,13 @@ continuous-time equalizer (ctle), a post-amplifier into 100 ohm
 differential, and a 6-bit offset DAC that a SystemVerilog state machine
 (cal_fsm) trims at power-up, with the laser dark. The RATE pin selects a
 25 Gb/s mode, in which the ctle boosts the top of the band. Headline
-figure: input-referred noise current 0.682 uA rms at typical, at most
-0.820 uA over the five corners (limit 0.9), behind an ESD-protected pad.
+figure: input-referred noise current 0.683 uA rms at typical, at most
+0.822 uA over the five corners (limit 0.9), behind an ESD-protected pad.
 
 Every figure below names the run that made it and whether it comes from
 the model, the schematic or an extracted layout. "CI run" is `.ci/run` on
-a clean clone of commit 00f360e (2026-12-28, signoff 1.6c, eight cores,
-"CI took 777 s"): `signoff run signoff/cutoffset_tia.toml` at the five
+a clean clone of commit 1e8645d (2026-12-28, signoff 1.6c, eight cores,
+"CI took 1202 s"): `signoff run signoff/cutoffset_tia.toml` at the five
 corners of `signoff/corners.toml`, with esd_sec1, esd_sec2 and tia_core
 **extracted from their layouts** (capacitance only, each device's
 fingers merged into one instance) and the other cells (rail_clamp,
@@ -92,76 +92,80 @@ with the drawn cells extracted, unless its source says otherwise.
 | Row | Limit | tt | Worst | Where | Source |
 |---|---|---|---|---|---|
 | zt: transimpedance into 100 ohm differential, 100 MHz | >= 66 dBohm | 72.41 | 70.46 | fast_hot | transistors |
-| bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 10.39 | 10.04 | slow_cold | transistors |
-| noise: input-referred noise, rms, 10 MHz-5 GHz (.noise) | <= 0.9 uA | 0.682 | 0.820 | slow_hot | transistors |
-| eye: vertical opening, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | >= 60 mV | 197.30 | 155.62 | fast_hot | transistors |
-| offset: residual after calibration, at the temperature and supply of the calibration, every sample | <= 5 mV | 0.52-2.40 | 3.19 | slow_hot sample 5 | transistors and cal_fsm co-simulated |
+| bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 10.30 | 9.97 | slow_cold | transistors |
+| noise: input-referred noise, rms, 10 MHz-5 GHz (.noise) | <= 0.9 uA | 0.683 | 0.822 | slow_hot | transistors |
+| eye: vertical opening, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | >= 60 mV | 197.21 | 155.58 | fast_hot | transistors |
+| offset: residual after calibration, at the temperature and supply of the calibration, every sample | <= 5 mV | 0.53-2.41 | 3.20 | slow_hot sample 5 | transistors and cal_fsm co-simulated |
 | cal_time: 100 MHz cycles from reset release to DONE, every sample | <= 40 | 33 | 33 | every sample | transistors and cal_fsm co-simulated |
-| power: both supplies, PRBS7 run | <= 90 mW | 67.77 | 67.77 | tt only | transistors |
+| power: both supplies, PRBS7 run | <= 90 mW | 67.68 | 67.68 | tt only | transistors |
 | vce: largest HBT collector-emitter voltage, PRBS7 run | <= 1.5 V | 1.326 | 1.413 | slow_cold | transistors |
 | function_tt, function: bit errors of the PRBS7 run at the best phase | 0 | 0 | 0 | every corner | transistors |
-| stability: TIA loop phase margin with its input network, the smallest over every unity crossing | >= 45 deg | 52.0 | 46.9 | slow_hot | transistors |
-| startup: settling after a 10 us supply ramp, dark | <= 2 us | 0.207 | 0.253 | slow_cold | transistors |
-| model_zt: model against transistors, Zt at 100 MHz | <= 1 dB | 0.131 | 0.186 | slow_hot | model against transistors |
+| stability: TIA loop phase margin with its input network and the receiver's loads, the smallest over every unity crossing | >= 45 deg | 51.9 | 46.7 | slow_hot | transistors |
+| stability_crossings: the same at the six crossings of the ranges (signoff/crossings.toml) | >= 45 deg | | 45.5 | slow_rcbcs_hot | transistors |
+| startup: settling after a 10 us supply ramp, dark | <= 2 us | 0.208 | 0.253 | slow_cold | transistors |
+| model_zt: model against transistors, Zt at 100 MHz | <= 1 dB | 0.129 | 0.183 | slow_hot | model against transistors |
 | logic_bench: failed checks of the calibration bench | 0 | 0 | | no corner | RTL and model, Icarus |
 | logic_reset: outputs unknown after reset | 0 | 0 | | no corner | RTL, Icarus |
 | flow_drc: violations of the routed cal_fsm | 0 | 0 | | the flow | stock OpenROAD flow, ihp-sg13g2 |
 | flow_setup: worst setup slack, slow and fast, 5% derate | >= 0 ns | 7.065 | 7.065 | slow | stock OpenROAD flow |
 | flow_hold: worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.099 | 0.099 | fast | stock OpenROAD flow |
 | offset_untrimmed (reported): offset at mid-code, 6 samples a corner | none | -44.0 to +35.6 | -46.1 to +38.9 | every corner | transistors |
-| bw_stretch: -3 dB bandwidth | >= 7 GHz | 10.39 | 10.04 | slow_cold | transistors |
+| bw_stretch: -3 dB bandwidth | >= 7 GHz | 10.30 | 9.97 | slow_cold | transistors |
 | hbm (stretch): peak TIA input, unpowered, 1 kV HBM, both polarities | <= 2.5 V | 2.16 | 2.40 | slow_hot | transistors |
 
-The offset row's tt column gives the six tt samples (0.07-3.19 mV over
+The offset row's tt column gives the six tt samples (0.06-3.20 mV over
 all 30), its worst column the worst of the 30; so does the rate_shift row
-below (0.10-3.77 mV over all 30).
+below (0.10-3.82 mV over all 30).
 
 ### 25 Gb/s (RATE high)
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| zt25: transimpedance at 100 MHz | >= 66 dBohm | 72.36 | 70.42 | fast_hot | met |
-| hf25: Zt at 12.5 GHz less Zt at 100 MHz | >= -3 dB | -2.82 | -8.62 | slow_hot | missed at slow_hot and slow_cold (-5.74) |
-| eye25: vertical opening, PRBS7 25 Gb/s, 50 uApp, 25 uA mean, 10 ps edges | >= 60 mV | 109.87 | 36.44 | slow_hot | missed at slow_hot |
+| zt25: transimpedance at 100 MHz | >= 66 dBohm | 72.36 | 70.41 | fast_hot | met |
+| hf25: Zt at 12.5 GHz less Zt at 100 MHz | >= -3 dB | -2.91 | -8.37 | slow_hot | missed at slow_hot and slow_cold (-5.62) |
+| eye25: vertical opening, PRBS7 25 Gb/s, 50 uApp, 25 uA mean, 10 ps edges | >= 60 mV | 109.44 | 40.18 | slow_hot | missed at slow_hot |
 | function25: bit errors at the best phase | 0 | 0 | 0 | every corner | met |
-| noise25: input-referred noise, rms, 10 MHz-12.5 GHz (.noise) | <= 2.5 uA | 1.319 | 1.683 | slow_hot | met |
-| power25: both supplies, 25 Gb/s PRBS7 run | <= 90 mW | 67.86 | 67.86 | tt only | met |
+| noise25: input-referred noise, rms, 10 MHz-12.5 GHz (.noise) | <= 2.5 uA | 1.320 | 1.679 | slow_hot | met |
+| power25: both supplies, 25 Gb/s PRBS7 run | <= 90 mW | 67.77 | 67.77 | tt only | met |
 | vce25: largest HBT collector-emitter voltage, 25 Gb/s run | <= 1.5 V | 1.284 | 1.378 | fast_cold | met |
-| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.10-0.56 | 3.77 | slow_hot sample 4 | missed |
+| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.10-0.56 | 3.82 | slow_hot sample 4 | missed |
 
 Every 10 Gb/s row is met, stretch rows too. The 25 Gb/s rows are the
 project's own; hf25, eye25 and rate_shift are missed, and the 25 Gb/s
 mode is not signed off. The verdict of the run was SIGNOFF OPEN for the
 receiver (every failure on the pending list) and SIGNOFF PASS for the
 three drawn cells, each with zero DRC errors in the kit's deck and an LVS
-match. signoff's own table says "met on the schematic" for every
+match, and SIGNOFF PASS for the loop at the six crossings
+(`signoff/crossings.toml`). signoff's own table says "met on the schematic" for every
 receiver row because not every cell is drawn.
 
 Figures of the same run that no row judges: the model's Zt 72.54 dBohm
-against the receiver's 72.41 at tt (71.43 against 71.24 at slow_hot);
+against the receiver's 72.41 at tt (71.42 against 71.23 at slow_hot);
 after DONE, 25 uA DC through the photodiode moves the trimmed offset by
--1.29 to +0.68 mV (residual in light 0.06-4.07 mV); on every sample the
+-1.29 to +0.68 mV (residual in light 0.08-4.04 mV); on every sample the
 DAC's end codes take OUTP-OUTN at least 17.5 mV and a step past zero on
 either side (fast_cold sample 3 the least), so every untrimmed offset
 lies inside its range; the ctle's own offset is -8.4 to +6.6 mV at its output; Rin
-66.3 ohm at 100 MHz at tt (54.6-81.7 over the corners); Zt's peaking
-above its 100 MHz value 0.09 dB at tt (1.96 at fast_cold) with RATE low,
-and 4.1-7.2 dB at 7.2-9.2 GHz with RATE high; group-delay spread 21.9 ps
-over 1-8 GHz at tt (35.4 at fast_cold). The TIA loop gain crosses unity
-three times at every corner, and the last crossing, at 10.1-13.2 GHz,
-has the smallest margin.
+66.6 ohm at 100 MHz at tt (54.9-82.2 over the corners); Zt's peaking
+above its 100 MHz value 0.06 dB at tt (1.96 at fast_cold) with RATE low,
+and 4.0-7.2 dB at 7.2-9.0 GHz with RATE high; group-delay spread 22.9 ps
+over 1-8 GHz at tt (36.3 at fast_cold). The loop bench opens the TIA's
+loop inside rx_top, with every load of the receiver on it (the offset DAC
+on VBN among them); the loop gain crosses unity three times at every
+corner and crossing, and the last crossing, at 10.1-13.4 GHz, has the
+smallest margin.
 
 Six planted faults (four in circuits, one in the layout, one in the
 logic), each a patch that signoff applies to a copy, were run by the same
 CI run: rf_w_l_swapped (RF of tia_core with w and l exchanged) caught by
-zt (51.72-54.83 dBohm); cf_decimal_slip (C_F of tia_core at 26 um for
+zt (51.71-54.82 dBohm); cf_decimal_slip (C_F of tia_core at 26 um for
 2.6 um) caught by bw (0.19-0.22 GHz); postamp_tail_width_slip (the
 post-amp's tail at 250 um for 2500 um, which moves the model's post-amp
-gain) caught by zt (54.78-60.70 dBohm); cal_keep_on_wrong_level (cal_fsm
+gain) caught by zt (54.77-60.70 dBohm); cal_keep_on_wrong_level (cal_fsm
 keeps a trial bit on the wrong CMP level) caught by logic_bench (335
 failed checks); the layout fault esd_nmos_drain_via_missing (esd_sec1)
 caught by LVS; ctle_switch_gate_on_pkb (the boost switch's gate on PKB)
-took hf25 to -6.70 to -13.62 dB but is not counted, because hf25 fails
+took hf25 to -6.93 to -13.37 dB but is not counted, because hf25 fails
 without it.
 
 ## Curves
@@ -177,7 +181,7 @@ Input-referred noise density at the five corners (CI run, noise deck,
 ![noise density](noise_density.png)
 
 The PRBS7 eye at tt and at the corner with the smallest eye, fast_hot
-(155.62 mV) (CI run, eye deck, drawn cells extracted, `scripts/eye_plot.py`):
+(155.58 mV) (CI run, eye deck, drawn cells extracted, `scripts/eye_plot.py`):
 
 ![eye at tt](eye_tt.png)
 
@@ -205,10 +209,10 @@ smallest peak-to-peak photocurrent is 2 Q i_n.
 
 | mode | corner | i_n (uA rms) | 2 Q i_n (uA pp) | OMA at 1.0 A/W | OMA at 0.8 A/W |
 |---|---|---|---|---|---|
-| 10 Gb/s | tt | 0.682 | 9.59 | -20.2 dBm | -19.2 dBm |
-| 10 Gb/s | slow_hot (worst) | 0.820 | 11.53 | -19.4 dBm | -18.4 dBm |
-| 25 Gb/s | tt | 1.319 | 18.55 | -17.3 dBm | -16.3 dBm |
-| 25 Gb/s | slow_hot (worst) | 1.683 | 23.67 | -16.3 dBm | -15.3 dBm |
+| 10 Gb/s | tt | 0.683 | 9.60 | -20.2 dBm | -19.2 dBm |
+| 10 Gb/s | slow_hot (worst) | 0.822 | 11.56 | -19.4 dBm | -18.4 dBm |
+| 25 Gb/s | tt | 1.320 | 18.56 | -17.3 dBm | -16.3 dBm |
+| 25 Gb/s | slow_hot (worst) | 1.679 | 23.61 | -16.3 dBm | -15.3 dBm |
 
 The photodiode's responsivity is not part of this IP: 1.0 and 0.8 A/W are
 example values. The average power at an infinite extinction ratio is 3 dB
@@ -293,7 +297,7 @@ cases around the model) and the reset test: failures 0, unknown outputs
 
 ## Design review
 
-The findings of the design reviews, DR1-DR36, with the test or run that
+The findings of the design reviews, DR1-DR37, with the test or run that
 shows each and its status, are in the design review table
 (docs/design-review.md). Open there: the 25 Gb/s line's redesign (DR28,
 DR33), Q1 under a zap (DR29, DR31, DR34) and the cells still to draw
@@ -308,7 +312,7 @@ prints, each with its reason:
 - The 25 Gb/s rows hf25, eye25 and rate_shift, and the planted fault
   ctle_switch_gate_on_pkb, which hf25 cannot count while it fails.
 - The post-amp pair's lowest collector-base voltage over the 25 Gb/s run
-  (-0.221 V at slow_cold against the plan's -0.2 V) and the ctle's
+  (-0.219 V at slow_cold against the plan's -0.2 V) and the ctle's
   flatness with RATE low (0.44-0.62 dB against 0.5 dB); no row judges
   either.
 - The comparator: its hysteresis snap, which holds the cal deck at

@@ -1131,6 +1131,11 @@ from the kit's mismatch libraries with signoff's fixed seeds.
 
 ## Crossings (benches/crossings.toml, `make crossings`, outside CI)
 
+Since DR37 the loop runs at the six crossings in CI, with a row, from
+signoff/crossings.toml, which benches/crossings.toml includes (TIA loop
+with the receiver's loads). The figures below are older: schematic cells
+and the loop deck of that time.
+
 - **The crossings' receiver decks stopped at "unknown subckt ... ctle".**
   Cause: benches/crossings.toml listed the receiver's cells without the
   ctle, which rx_top instantiates since the 25 Gb/s mode. Fix: the ctle
@@ -2755,3 +2760,146 @@ the `signoff sim` runs above to the printed digit. Against the run of
 1.696 uA, rate_shift 0.10-3.77 against 0.15-3.95 mV (other mismatch
 draws: the redrawn core changes the devices that draw them); power,
 power25, vce, vce25, startup and hbm moved by 0.01 or less.
+
+## TIA loop with the receiver's loads (the loop bench opened inside rx_top, Q2 of tia_core; design review DR37)
+
+Figures from `signoff sim signoff/cutoffset_tia.toml loop --corner C` (the
+five corners) and `signoff sim signoff/crossings.toml loop --corner C`
+(the six crossings), esd_sec1, esd_sec2 and tia_core extracted, unless a
+scratch run is named. Scratch runs are copies of the project whose merged
+tia_core netlist (and schematic netlist, where a size changed) was edited.
+
+- **The loop bench left out loads that act on the loop.** Cause: the loop
+  deck built the receiver from the line to the post-amp's load and left
+  out the offset DAC, its level shifters, the comparator and rx_top's
+  wire estimates, as hanging on OUTP and OUTN, off the TIA's loop. The
+  DAC's 63 unit sinks (504 um of hv NMOS gate) also hang on VBN, which
+  tia_core's tail MT shares, and the post-amp's tail does too. The
+  crossings ran with the same deck, and no crossing had a row. Fix:
+  rx_top joins tia_core's OUT and FB through VLOOP (0 V) and ILOOP (0 A),
+  a wire and an open in every other deck; the loop deck instantiates
+  rx_top as the ac deck does (DAC code 100000, RATE low, 25 uA) and gives
+  those two sources AC. At slow_rcbcs_hot the last unity crossing
+  (10.25 GHz) went from 45.72 deg (the old deck) to 44.11, and t100 from
+  17.62 to 18.10 dB; at the five corners 50.42 tt, 48.59 slow_cold, 45.40
+  slow_hot, 55.12 fast_cold, 49.73 fast_hot deg (52.01, 50.11, 46.94,
+  56.74, 51.38 with the old deck).
+- **The case is a row.** signoff/crossings.toml (not locked) holds the six
+  crossings, the drawn cells extracted, the loop bench and the row
+  stability_crossings (at least 45 deg at every crossing); CI runs it.
+  benches/crossings.toml includes it and adds the other blocks' benches
+  for `make crossings`.
+- **loop_pm.py refused the loop at three cold crossings and corners.**
+  With rx_top's loads, T's phase at 10 MHz, the sweep's first point, was
+  -94 to -112 deg at slow_cold, slow_cold_hv and slow_rcbcs_cold: not a
+  negative-feedback gain there. Scratch runs of the loop deck from 1 kHz
+  (Q2 Nx 6, eleven corners and crossings): T is 0 deg at 1 kHz, and below
+  100 MHz its phase turns one whole turn ahead (two at fast_rcwcs_cold)
+  while |T| stays at 9.7 dB or more (4-6 MHz) and peaks at up to 54 dB
+  near 30 MHz (fast_rcwcs_cold; 50 dB at tt); at 100 MHz the phase is
+  -14.6 to -25.8 deg, less whole turns, and |T| 18.0-24.3 dB. The old
+  deck (no DAC, no comparator) turns once too, from 0.3 to 10 MHz at tt
+  and slow_cold, with |T| flat at 22-25 dB. The turn comes from the bias
+  paths that reach the TIA's tail through VBN; it is not near unity.
+  Fix: the sweep starts at 100 MHz, where T is the TIA's negative-feedback
+  gain, and every crossing lies above 2.9 GHz. The closed loop with these
+  loads powers up and settles at the six crossings (the startup deck,
+  `signoff sim benches/crossings.toml startup`: 0.10-0.31 us). 100 points
+  a decade give 45.524 and 46.692 deg at slow_rcbcs_hot and slow_hot
+  against 45.507 and 46.653 at 1000.
+- **44.11 deg at slow_rcbcs_hot, against 45.** Cause, from scratch runs
+  at slow_rcbcs_hot: the margin at the last crossing follows what loads
+  VBN and what drives it. The DAC fed from a bias leg of its own (a copy
+  of bias_tree's RN and CN from IREF) gave 45.44 deg; MT's gate fed from
+  VBN through a resistor gave 45.21-45.31 deg for 100 ohm to 200 kohm,
+  and less with capacitance from that gate to VSS (44.63 deg with 0.3 pF,
+  43.43 with 2 pF) or to TAP (43.27, 42.00, 40.78 deg with 0.1, 0.2,
+  0.4 pF). Every step that lifts the margin lowers hf25 at tt, which
+  was -2.82 dB against its -3 dB row.
+
+Attempts (scratch unless named; pm_deg at slow_rcbcs_hot, hf25 from the
+ac25 deck at tt):
+
+| change | pm_deg slow_rcbcs_hot | hf25 tt (dB) |
+|---|---|---|
+| none, Q2 Nx 8 | 44.11 | -2.82 |
+| the DAC from a bias leg of its own | 45.44 | -3.006 |
+| MT's gate through 2 kohm / 10 kohm from VBN | 45.21 / 45.21 | -3.29 / -3.30 |
+| MT's gate through 20 kohm from VBN | 45.21 | no operating point (KLU) |
+| MT's gate through 100 / 300 / 1000 ohm | 45.31 / 45.25 / 45.22 | -3.01 / -3.04 / -3.20 |
+| Q2 Nx 7 | 44.86 | no operating point (KLU) |
+| Q2 Nx 5 | 46.21 | no operating point (KLU) |
+| Q2 Nx 6 | 45.58 | -2.909 |
+| **Q2 Nx 6, drawn** | **45.52** | **-2.911** |
+
+MT's gate behind a resistor also lifts the loop gain at 100 MHz (t100
+18.1 to 20.9 dB at slow_rcbcs_hot with 20 kohm): with 2 kohm, ac25 at tt
+gave Zt 0.34 dB higher at 100 MHz and 0.13 dB lower at 12.5 GHz. Q2 with
+six emitters (the same 1.9 mA in three quarters of the emitter area)
+bought 1.4 deg for 0.09 dB of hf25 at tt, and hf25 rose at slow_hot and
+slow_cold (-8.37 and -5.62 dB, scratch, against -8.62 and -5.74).
+
+- **Drawn.** layout/tia_core.py places a second npn13G2 PCell of Nx 6 for
+  Q2 (3.7 um narrower; OUT's strap and CLS's place follow its extent).
+  The extraction matches the schematic; TAP to VSS is 0.165 pF (0.162
+  with Nx 8).
+- **The operating point moved again.** With the new core, ac25 (KLU) at
+  tt and the ctle deck (ngspice's defaults) at tt lost their operating
+  point (gmin and source stepping failed, then the transient op); both
+  take the noise deck's settings (pivrel 1e-2, noopiter), under which they
+  reach their figures at the five corners, with the same figures as
+  before wherever the old settings reached them. The ac deck with those
+  settings lost the faulted receiver of rf_w_l_swapped at slow_hot (the
+  transient op still running after 900 s). Settings tried on the
+  nominal and the three faulted ac decks at five corners (20 decks, 300 s
+  a run):
+
+  | setting | decks reached |
+  |---|---|
+  | pivrel 1e-2, noopiter | 19 (rf_w_l_swapped slow_hot) |
+  | KLU / KLU, noopiter | 19 / 19 (nominal tt) |
+  | pivrel 1e-2 | 17 (nominal slow_hot, cf_decimal_slip tt, postamp_tail_width_slip slow_hot) |
+  | pivrel 1e-2, noopiter, gmin 1e-13 | 18 (nominal tt, rf_w_l_swapped tt) |
+  | pivrel 2e-2, noopiter | 20 |
+  | pivrel 1e-2, noopiter, pivtol 1e-15 | 20 |
+
+  Every deck that ran gave the same figure under every setting. The ac
+  deck takes pivrel 2e-2 with noopiter (its five nominal decks 59 s in
+  all, against 126 s with pivtol 1e-15). On rf_w_l_swapped at slow_hot
+  alone, itl1 500 and pivrel 5e-2 failed too; gmin 1e-11 and pivrel 3e-3
+  reached it.
+
+Clean-clone run of 1e8645d (`.ci/run` on a fresh clone with an empty
+HOME, eight cores; the run was made on 4b51d69, the same tree, whose
+message was then corrected): exit 0, "CI took 1202 s", 205 tests passed.
+The receiver SIGNOFF OPEN (spec 23 of 26, faults 4 of 5; hf25, eye25,
+rate_shift and the ctle fault in `signoff/pending`), `signoff/crossings.toml`
+SIGNOFF PASS (stability_crossings 45.52 deg at slow_rcbcs_hot, 48.60
+slow_rcbcs_cold, 51.23 slow_cold_hv, 51.33 fast_hot_lv, 54.13
+fast_rcwcs_hot, 59.40 fast_rcwcs_cold), the three drawn cells SIGNOFF
+PASS (tia_core 22,843 um2, was 23,125). stability 51.91 tt, 49.64
+slow_cold, 46.69 slow_hot, 56.69 fast_cold, 51.55 fast_hot deg. Against
+the run of 00f360e: zt 72.41 / 70.46 (tt / worst) both, bw 10.30 / 9.97
+against 10.39 / 10.04 GHz, noise 0.683 / 0.822 against 0.682 / 0.820 uA,
+eye 197.21 / 155.58 against 197.30 / 155.62 mV, model_zt 0.129 / 0.183
+against 0.131 / 0.186 dB, hf25 -2.91 / -8.37 against -2.82 / -8.62 dB
+(slow_cold -5.62 against -5.74), eye25 109.44 / 40.18 against 109.87 /
+36.44 mV, noise25 1.320 / 1.679 against 1.319 / 1.683 uA, rate_shift
+0.10-3.82 against 0.10-3.77 mV, power 67.68 against 67.77 mW; startup,
+vce, vce25, hbm and the offset moved by 0.01 or less. Of the listed
+misses, hf25 and eye25 improved and rate_shift worsened by 1.3%.
+
+CI time: 7,670 core-seconds against 5,142 in the run of 00f360e (cal
+3,213 against 2,686, eye 922 against 770, eye25 782 against 451, model
+407 against 220) and 5,301 in that of b41016b. What this change adds is
+the loop: 229 core-seconds at the five corners (the whole receiver, two
+AC sweeps of 301 points, against a few seconds for the old deck's
+smaller netlist) and 177 at the six crossings, whose payback is the
+stability row judged with every load of the receiver where the margin is
+least. The rest of the rise is this machine: the eye25 deck at tt took
+116 s at b41016b and 118 s at 1e8645d here (`signoff sim`, one at a
+time), against 451 core-seconds for its five corners in the run of
+00f360e.
+Not rerun: `make crossings` as a whole (the loop and startup benches ran
+at the six crossings, above), `make esd-sparam` and the model's long
+records.

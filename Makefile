@@ -105,11 +105,11 @@ signoff: netlists stim layout merged cosim
 	@for c in signoff/*.toml; do case $$c in *.limits.toml|*/corners.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-# Never run by CI: benches/crossings.toml is outside signoff/ (CI runs only
-# the loop there, with its row, from signoff/crossings.toml, which this file
-# includes). The figures are kept in docs/design-notes.md (Crossings). The eye, the longest bench,
-# runs at the two supply crossings alone (the HBT VCE row at 2.625 V, the
-# eye at 2.375 V and 85 C).
+# Never run by CI: benches/crossings.toml is outside signoff/ (CI runs the
+# loop at the crossings, with its row, from signoff/crossings.toml, which
+# that file includes). The figures are kept in docs/design-notes.md
+# (Crossings). The eye, the longest bench, runs at the two supply crossings
+# alone (the HBT VCE row at 2.625 V, the eye at 2.375 V and 85 C).
 CROSSINGS := slow_cold_hv,fast_hot_lv,fast_rcwcs_cold,fast_rcwcs_hot,slow_rcbcs_cold,slow_rcbcs_hot
 crossings: netlists stim
 	signoff sim benches/crossings.toml ac loop startup cmp cal -j 3 --corner $(CROSSINGS) --out build/crossings

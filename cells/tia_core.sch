@@ -63,9 +63,8 @@ T {RC 270 ohm: loop gain about 17 (24.7 dB at 100 MHz, tt) with Q1's gm} 860 150
 C {lab_pin.sym} 900 70 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 900 130 0 0 {name=l16 lab=X}
 C {sg13g2_pr/npn13G2.sym} 1100 100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=6}
-T {follower Nx=6 at 1.9 mA: its fT at a higher current density keeps phase at the loop's last unity crossing
-near 10 GHz with the receiver's loads on it (Nx=8 left 44.1 deg at slow_rcbcs_hot); Nx=5 and below cost
-the receiver's Zt at 12.5 GHz against 100 MHz with RATE high (hf25 at tt)} 1060 150 0 0 0.2 0.2 {}
+T {follower Nx=6 at 1.9 mA: 1.4 deg more than Nx=8 at the loop's last unity crossing near 10 GHz
+(45.5 deg at slow_rcbcs_hot), for 0.09 dB of the receiver's Zt at 12.5 GHz with RATE high (hf25 at tt)} 1060 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 70 0 0 {name=l17 lab=C2}
 C {lab_pin.sym} 1080 100 0 0 {name=l18 lab=X}
 C {lab_pin.sym} 1120 130 0 0 {name=l19 lab=OUT}

@@ -46,7 +46,7 @@ E_Y = (-0.785, 0.77)
 C_Y = (1.02, 1.46)
 B_Y = (-1.26, -1.02)
 E_X = (-0.925, 13.875)
-# the same for Q2's Nx = 6: 1.85 um less a emitter to the right
+# the same for Q2's Nx = 6 (1.85 um an emitter shorter, to the right)
 NB2 = (-3.35, -3.33, 12.6, 3.78)
 E_X2 = (-0.925, 10.175)
 

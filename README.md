@@ -240,6 +240,6 @@ the one list of what is not met or not built yet; CI prints it.
 | `scripts/datasheet_plots.py` | the datasheet's curves from a signoff run, `make datasheet-plots` |
 | `docs/datasheet.md` | the datasheet |
 | `tests/` | tests of the measurement code; `tests/faults/` planted faults (patches) |
-| `signoff/` | locked rows and corners, the receiver's configuration, the drawn cells' analog configurations, the loop at the crossings of the ranges (crossings.toml), the pending list |
+| `signoff/` | locked rows and corners, the receiver's configuration, the drawn cells' analog configurations, the loop at the crossings of the ranges (crossings.toml), the cell list that both receiver configurations include (include/), the pending list |
 | `docs/design-notes.md` | design failures met, with cause and fix; attempts at missed limits; the CI time ledger |
 | `docs/design-review.md` | the review findings DR1-DR35 and the runs that show them fixed |

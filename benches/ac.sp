@@ -31,7 +31,7 @@ xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
 * converges (design notes, Operating point: The bleed's resistor)
 * Sparse's relative pivot threshold 2e-2 (default 1e-3), and gmin stepping
 * with no direct iteration first. The receiver's other Sparse decks take
-* 1e-2 (benches/noise.sp, its note); with 1e-2 here the faulted receiver of
+* 5e-3 (benches/noise.sp, its note); with 1e-2 here the faulted receiver of
 * rf_w_l_swapped lost its operating point at slow_hot once Q2 of tia_core
 * had six emitters, and 2e-2 was one of two settings of nine under which the
 * nominal and the three faulted ac decks all reached their figures at five

@@ -9,7 +9,7 @@ xrx pad outp outn cmp vddl 0 0 0 0 0 rate iref vdd vddl 0 rx_top
 * the noise deck's solver settings (its note): with the default ones the
 * operating point at tt failed once Q2 of tia_core had six emitters
 * (design notes, TIA loop with the receiver's loads)
-.option pivrel=1e-2 noopiter
+.option pivrel=5e-3 noopiter
 .control
 op
 * RATE's high level is the corner's VDDL: kept as a variable, since the op

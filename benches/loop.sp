@@ -12,8 +12,10 @@ ipd vpd pad dc 25u
 * CMP load, as in the ac deck
 ccmp cmp 0 5f
 xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
-* the noise deck's solver settings (its note)
-.option pivrel=1e-2 noopiter
+* the ac deck's solver settings (its note): with the noise deck's 5e-3 the
+* operating point was lost at the crossings fast_rcwcs_cold and
+* fast_rcwcs_hot, with 1e-2 at tt (design notes, Layout)
+.option pivrel=2e-2 noopiter
 .control
 op
 alter @v.xrx.vloop[acmag]=1

@@ -9,12 +9,14 @@ ipd vpd pad dc 25u ac 1
 * CMP drives one logic input: 5 fF of gate and wire
 ccmp cmp 0 5f
 xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
-* Sparse's relative pivot threshold 1e-2 (default 1e-3), and gmin stepping
-* with no direct iteration first: of four settings tried, the only one under
-* which the ac, noise, noise25 and model receiver decks and the three faulted
-* ac decks all reached their figures at five corners (design notes, TIA loop
-* at every unity crossing); the ac deck has since moved to 2e-2 (its note)
-.option pivrel=1e-2 noopiter
+* Sparse's relative pivot threshold 5e-3 (default 1e-3), and gmin stepping
+* with no direct iteration first. With 1e-2 the operating point at tt was
+* lost in this deck, noise25, ac25, loop and the model's receiver deck once
+* CLS moved 0.2 um in tia_core's layout, which reorders its extracted
+* devices; 5e-3 reached this deck, noise25, ac25 (nominal and with the
+* ctle fault) and the model's deck at every corner (design notes,
+* Layout). The ac and loop decks take 2e-2 (their notes).
+.option pivrel=5e-3 noopiter
 .control
 op
 noise v(outp,outn) ipd dec 40 1e7 5e9 1

@@ -12,7 +12,7 @@ ccmp cmp 0 5f
 * DAC code 100000 (mid-scale); RATE high
 xrx pad outp outn cmp vddl 0 0 0 0 0 vddl iref vdd vddl 0 rx_top
 * solver settings as the noise deck (benches/noise.sp)
-.option pivrel=1e-2 noopiter
+.option pivrel=5e-3 noopiter
 .control
 op
 noise v(outp,outn) ipd dec 40 1e7 12.5e9 1

@@ -243,7 +243,10 @@ ls_y = trunk[1] + 0.97                         # lower end on the trunk
 ls_b, ls_t = rppd(RLS_W, RLS_L, ls_x, ls_y)
 c.via_stack("Metal1", "Metal2", ls_b[0], ls_b[1], ls_b[2], ls_b[3])
 c.box("Metal2", ls_b[0], trunk[1], ls_b[2], ls_b[3])
-cl_x = max(trunk[2], q2x + NB2[2] + 1.0) + 4.0
+# CLS's lower plate 0.6 um clear of CC2's (Mn.f: both plates are wider
+# than 10 um and run side by side over more than 10 um); the cmim's
+# Metal5 plate reaches 0.6 um past its MIM
+cl_x = max(trunk[2] + 4.0, q2x + NB2[2] + 5.0, cc_m5[2] + 0.6 + 0.6)
 cl_y = my - 2.0
 cl_m5, cl_tm = cmim(CLS_W, cl_x, cl_y)
 # the other CLS devices to its right, plates joined across the gaps:

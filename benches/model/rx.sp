@@ -14,7 +14,7 @@ ccmp cmp 0 5f
 xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
 * Sparse, as the ac deck (design notes, Operating point: The bleed's resistor)
 * solver settings as the noise deck (benches/noise.sp)
-.option pivrel=1e-2 noopiter
+.option pivrel=5e-3 noopiter
 .control
 op
 ac lin 1 1e8 1e8

@@ -864,6 +864,40 @@ schematic.
   C_MBD's plate. Fix: R_MBD 0.45 um higher, the strap 1.64 um wide; DRC 0,
   LVS match.
 
+- **Mn.f (0.6 um beside a line wider than 10 um over a run of more than
+  10 um) between CC2's and CLS's lower plates.** Cause: CLS was placed
+  from Q2's extent, which left the two Metal5 plates (31.2 and 75.2 um
+  wide, side by side over 30 um) 0.4 um apart. The kit's KLayout deck,
+  which `signoff run` applies, reported no error there in its maximal
+  rule set, deep or flat: its Mn.e and Mn.f are a two-layer `sep` of the
+  metal against its own wide part, and KLayout's default shielding hides
+  a space whose both sides are wide lines (two such boxes 0.4 um apart:
+  0 errors, and 2 with `transparent`). Fix: layout/tia_core.py places
+  CLS 0.6 um clear of CC2's plate, as C_MBD already is; DRC 0 and LVS
+  match (`signoff run signoff/tia_core.toml`), 22,859 um2. Spaces between
+  wide lines are set by construction in the layout scripts, since the
+  deck does not judge them.
+- **The receiver decks' operating point at tt after that move.** Magic
+  numbers the moved tia_core's devices in another order, with the same
+  devices and each wiring capacitance within 1.2 fF of before (VSS to TAP
+  1.18 fF less, FB to C2 0.46 fF less). Under pivrel 1e-2 the ac25,
+  noise, noise25, loop and model receiver decks then lost the operating
+  point at tt (gmin stepping still running after 4 to 24 minutes, when
+  the runs were stopped; ac25, noise and noise25 converged at the other
+  four corners). Scratch copies at tt: ac25 converged with the
+  earlier netlist, and with the new one under 2e-2, 5e-3 or KLU (72.36
+  dBohm each); the ctle fault's ac25 deck under 5e-3, 1e-2 or KLU, and
+  not under 2e-2 (both gmin steppings failed; stopped after 6 minutes);
+  noise, noise25, loop and the model's receiver deck under 5e-3 without a
+  failed gmin step, and under 2e-2 too, noise, loop and the model's deck
+  after a failed dynamic gmin stepping. The loop deck at the five corners
+  and the six crossings (scratch copies): 2e-2 and KLU reached all
+  eleven; 5e-3 lost fast_rcwcs_cold and fast_rcwcs_hot, 3e-3
+  fast_rcwcs_cold, 1e-2 tt and fast_rcwcs_hot. Fix: ac25, noise, noise25
+  and the model's receiver deck (and the ctle bench) take pivrel 5e-3
+  with noopiter, the loop deck the ac deck's 2e-2; under 2e-2 the ac deck
+  and its three faulted receivers reached every corner.
+
 ## Mismatch and offset (the cal bench, offset_dac, lvl_shift, postamp, comparator)
 
 offset_dac, lvl_shift, postamp and the comparator are schematics. Runs

@@ -54,11 +54,11 @@ Light makes OUTP-OUTN positive; a higher DAC code makes it more positive.
 ## Results
 
 Spec tables of `signoff run signoff/cutoffset_tia.toml` as `.ci/run` ran it
-on a clean clone of commit 1e8645d on 2026-12-28 (the five corners of
+on a clean clone of commit 9e8438e on 2026-12-28 (the five corners of
 `signoff/corners.toml`; that run ended SIGNOFF OPEN, the spec check 23 of
-26 items in 836 s and the faults 4 of 5 caught, every failure in
+26 items in 1030 s and the faults 4 of 5 caught, every failure in
 `signoff/pending`; the three drawn cells' configurations and
-`signoff/crossings.toml` SIGNOFF PASS; "CI took 1202 s" on eight
+`signoff/crossings.toml` SIGNOFF PASS; "CI took 1344 s" on eight
 cores). **esd_sec1, esd_sec2 and tia_core are
 simulated from their extracted layouts** (drawn by `make layout`,
 extracted by `signoff extract` with capacitance only, and each device's
@@ -76,24 +76,24 @@ names it.
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
 | zt: transimpedance into 100 ohm differential, 100 MHz | >= 66 dBohm | 72.41 | 70.46 | fast_hot | met |
-| bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 10.30 | 9.97 | slow_cold | met |
+| bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 10.29 | 9.96 | slow_cold | met |
 | noise: input-referred noise, rms, 10 MHz-5 GHz | <= 0.9 uA | 0.683 | 0.822 | slow_hot | met |
-| eye: vertical opening, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | >= 60 mV | 197.21 | 155.58 | fast_hot | met |
-| offset: residual after calibration, at the temperature and supply of the calibration, every sample | <= 5 mV | 0.53-2.41 | 3.20 | slow_hot sample 5 | met |
+| eye: vertical opening, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | >= 60 mV | 197.19 | 155.56 | fast_hot | met |
+| offset: residual after calibration, at the temperature and supply of the calibration, every sample | <= 5 mV | 0.47-2.41 | 3.20 | slow_hot sample 5 | met |
 | cal_time: 100 MHz cycles to done, every sample | <= 40 | 33 | 33 | every sample | met |
 | power: both supplies, PRBS7 run | <= 90 mW | 67.68 | 67.68 | tt | met |
 | vce: largest HBT collector-emitter voltage, PRBS7 run | <= 1.5 V | 1.326 | 1.413 | slow_cold | met |
 | function_tt, function: bit errors at the best phase | 0 | 0 | 0 | all | met |
-| stability: TIA loop phase margin with its input network and the receiver's loads, every unity crossing | >= 45 deg | 51.9 | 46.7 | slow_hot | met |
-| stability_crossings (signoff/crossings.toml): the same at the six crossings of the ranges | >= 45 deg | | 45.5 | slow_rcbcs_hot | met |
+| stability: TIA loop phase margin with its input network and the receiver's loads, every unity crossing | >= 45 deg | 52.0 | 46.8 | slow_hot | met |
+| stability_crossings (signoff/crossings.toml): the same at the six crossings of the ranges | >= 45 deg | | 45.6 | slow_rcbcs_hot | met |
 | startup: settling after a 10 us supply ramp, dark | <= 2 us | 0.208 | 0.253 | slow_cold | met |
-| model_zt: real-number model against the transistors, Zt at 100 MHz | <= 1 dB | 0.129 | 0.183 | slow_hot | met |
+| model_zt: real-number model against the transistors, Zt at 100 MHz | <= 1 dB | 0.128 | 0.182 | slow_hot | met |
 | logic_bench, logic_reset: failed checks, unknown outputs (Icarus) | 0, 0 | 0, 0 | | no corner | met |
 | flow_drc, flow_setup, flow_hold: stock OpenROAD flow of cal_fsm, slow and fast, 5% derate | 0, >= 0 ns, >= 0 ns | 0, 7.065, 0.099 | | the flow's corners | met |
-| bw_stretch: -3 dB bandwidth | >= 7 GHz | 10.30 | 9.97 | slow_cold | met (stretch) |
+| bw_stretch: -3 dB bandwidth | >= 7 GHz | 10.29 | 9.96 | slow_cold | met (stretch) |
 | hbm: peak TIA input voltage, unpowered, 1 kV HBM, both polarities | <= 2.5 V | 2.16 | 2.40 | slow_hot | met (stretch) |
 
-The offset row's tt column gives the six tt samples (0.06-3.20 mV over
+The offset row's tt column gives the six tt samples (0.08-3.20 mV over
 all 30). The trimmed offset holds at the temperature and supply of the
 calibration. It moves with temperature afterwards, past 5 mV on some
 samples over 0-85 C, and a new calibration (RST_N low, then high, with
@@ -105,7 +105,7 @@ gain crosses unity three times at every corner and crossing. It falls
 through unity at 2.9-4.6 GHz (90-109 deg of margin), the line's
 resonance lifts it above unity again at 7.2-7.8 GHz, and it falls a last
 time at 10.1-13.4 GHz, where the margin is smallest (scripts/loop_pm.py
-judges every crossing): 46.7 deg at slow_hot and 45.5 deg at the
+judges every crossing): 46.8 deg at slow_hot and 45.6 deg at the
 crossing slow_rcbcs_hot (ss, HBT wcs, res and cap bcs, 2.375 V, 85 C),
 the row stability_crossings of `signoff/crossings.toml`, which CI runs.
 
@@ -114,19 +114,19 @@ the row stability_crossings of `signoff/crossings.toml`, which CI runs.
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
 | zt25: transimpedance at 100 MHz | >= 66 dBohm | 72.36 | 70.41 | fast_hot | met |
-| hf25: Zt at 12.5 GHz less Zt at 100 MHz | >= -3 dB | -2.91 | -8.37 | slow_hot | missed at slow_hot and slow_cold (-5.62), pending |
-| eye25: vertical opening, PRBS7 25 Gb/s, 10 ps edges | >= 60 mV | 109.44 | 40.18 | slow_hot | missed at slow_hot, pending |
+| hf25: Zt at 12.5 GHz less Zt at 100 MHz | >= -3 dB | -2.92 | -8.35 | slow_hot | missed at slow_hot and slow_cold (-5.62), pending |
+| eye25: vertical opening, PRBS7 25 Gb/s, 10 ps edges | >= 60 mV | 109.26 | 40.38 | slow_hot | missed at slow_hot, pending |
 | function25: bit errors at the best phase | 0 | 0 | 0 | all | met |
 | noise25: input-referred noise, rms, 10 MHz-12.5 GHz | <= 2.5 uA | 1.320 | 1.679 | slow_hot | met |
 | power25: both supplies, 25 Gb/s PRBS7 run | <= 90 mW | 67.77 | 67.77 | tt | met |
 | vce25: largest HBT collector-emitter voltage, 25 Gb/s run | <= 1.5 V | 1.284 | 1.378 | fast_cold | met |
-| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.10-0.56 | 3.82 | slow_hot sample 4 | missed, pending: each RATE edge swings the boost switch's bias through C_S; a fix (its bias resistors to VSS) met the row but stalled noise25's operating point before the bleed's resistor, design notes |
+| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.01-0.57 | 3.79 | slow_hot sample 4 | missed, pending: each RATE edge swings the boost switch's bias through C_S; a fix (its bias resistors to VSS) met the row but stalled noise25's operating point before the bleed's resistor, design notes |
 
-The rate_shift row's tt column gives the six tt samples (0.10-3.82 mV
+The rate_shift row's tt column gives the six tt samples (0.01-3.79 mV
 over all 30).
 
 The ESD line is free of the 14-15 GHz mode that it had: the largest group
-delay of Zt over 1-20 GHz is 92-148 ps near 7.9-9.7 GHz with RATE low
+delay of Zt over 1-20 GHz is 92-147 ps near 7.9-9.7 GHz with RATE low
 (398 ps at 14.3 GHz before), and Zt's peaking above its 100 MHz value is
 0.03-1.96 dB (fast_cold the largest). With RATE high the boost peaks the
 response by 4.0-7.2 dB at 7.2-9.0 GHz. The hf25 and eye25 misses come
@@ -142,8 +142,8 @@ Planted faults, each a patch applied by signoff to a copy, and their
 verdicts in the same run: postamp_tail_width_slip (zt 54.77-60.70 dBohm
 at the five corners), cf_decimal_slip (bw 0.19-0.22 GHz), rf_w_l_swapped
 (zt 51.71-54.82 dBohm) and cal_keep_on_wrong_level (335 failed checks)
-were caught; ctle_switch_gate_on_pkb took hf25 to -6.93 to -13.37 dB at
-the five corners (-8.84 at tt) but cannot be counted while hf25 fails
+were caught; ctle_switch_gate_on_pkb took hf25 to -6.94 to -13.36 dB at
+the five corners (-8.85 at tt) but cannot be counted while hf25 fails
 unfaulted (listed in `signoff/pending`); esd_nmos_drain_via_missing was
 caught in esd_sec1's own configuration.
 
@@ -167,14 +167,26 @@ items on the routed cal_fsm.
 CI time: `.ci/run` prints, after the signoff runs, the core-seconds of
 every bench, fault and drawn cell's check from their run folders
 (scripts/ci_ledger.py), then its own time. In the run above every
-configuration together took 7,670 core-seconds (cal 3,213 for 30 runs,
-107 s a run on average, eye 922, eye25 782, the faults 1,039, model 407,
-the loop 229 at the five corners and 177 at the six crossings), against
-the 10,000 allowed. Most of the rise from the 5,301 core-seconds of the
-run of b41016b is this machine's speed: the eye25 deck at tt took 116 s
-at b41016b and 118 s at 1e8645d here (design notes, TIA loop with the
-receiver's loads). About 70 minutes estimated for the whole `.ci/run` on
-two cores.
+configuration together took 9,060 core-seconds (cal 4,161 for 30 runs,
+139 s a run on average, eye 1,106, eye25 870, the faults 902, model 499,
+the loop 234 at the five corners and 124 at the six crossings), against
+the 10,000 allowed, against 7,670 in the run of 1e8645d. The rise is
+this machine's speed on the day: the eye25 deck at tt took 151 s with
+the earlier tia_core netlist and 139 s with the present one, run side by
+side here, against 118 s for the earlier one at 1e8645d; the stock flow
+of cal_fsm, which shares nothing with the receiver, took 123
+core-seconds against 56-71 in the runs of 6f85417, 9274b4b and 8d29ffd
+(design notes, Layout). About 80 minutes estimated for the whole
+`.ci/run` on two cores.
+
+## Known issues
+
+- The kit's KLayout deck, which `signoff run` applies to the drawn cells,
+  does not report Mn.e or Mn.f (the larger spaces beside wide metal
+  lines) where both lines are wide: its two-layer check is shielded by
+  the wide line's own edge. The layout scripts keep those spaces
+  themselves; tia_core's Metal5 capacitor plates stand at least 0.6 um apart
+  (design notes, Layout).
 
 ## Set-up and use
 
@@ -242,4 +254,4 @@ the one list of what is not met or not built yet; CI prints it.
 | `tests/` | tests of the measurement code; `tests/faults/` planted faults (patches) |
 | `signoff/` | locked rows and corners, the receiver's configuration, the drawn cells' analog configurations, the loop at the crossings of the ranges (crossings.toml), the cell list that both receiver configurations include (include/), the pending list |
 | `docs/design-notes.md` | design failures met, with cause and fix; attempts at missed limits; the CI time ledger |
-| `docs/design-review.md` | the review findings DR1-DR35 and the runs that show them fixed |
+| `docs/design-review.md` | the review findings DR1-DR38 and the runs that show them fixed |

@@ -12,8 +12,8 @@ figure: input-referred noise current 0.683 uA rms at typical, at most
 
 Every figure below names the run that made it and whether it comes from
 the model, the schematic or an extracted layout. "CI run" is `.ci/run` on
-a clean clone of commit 1e8645d (2026-12-28, signoff 1.6c, eight cores,
-"CI took 1202 s"): `signoff run signoff/cutoffset_tia.toml` at the five
+a clean clone of commit 9e8438e (2026-12-28, signoff 1.6c, eight cores,
+"CI took 1344 s"): `signoff run signoff/cutoffset_tia.toml` at the five
 corners of `signoff/corners.toml`, with esd_sec1, esd_sec2 and tia_core
 **extracted from their layouts** (capacitance only, each device's
 fingers merged into one instance) and the other cells (rail_clamp,
@@ -92,43 +92,43 @@ with the drawn cells extracted, unless its source says otherwise.
 | Row | Limit | tt | Worst | Where | Source |
 |---|---|---|---|---|---|
 | zt: transimpedance into 100 ohm differential, 100 MHz | >= 66 dBohm | 72.41 | 70.46 | fast_hot | transistors |
-| bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 10.30 | 9.97 | slow_cold | transistors |
+| bw: -3 dB bandwidth with photodiode, pad and ESD line | >= 5 GHz | 10.29 | 9.96 | slow_cold | transistors |
 | noise: input-referred noise, rms, 10 MHz-5 GHz (.noise) | <= 0.9 uA | 0.683 | 0.822 | slow_hot | transistors |
-| eye: vertical opening, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | >= 60 mV | 197.21 | 155.58 | fast_hot | transistors |
-| offset: residual after calibration, at the temperature and supply of the calibration, every sample | <= 5 mV | 0.53-2.41 | 3.20 | slow_hot sample 5 | transistors and cal_fsm co-simulated |
+| eye: vertical opening, PRBS7 10 Gb/s, 50 uApp, 25 uA mean | >= 60 mV | 197.19 | 155.56 | fast_hot | transistors |
+| offset: residual after calibration, at the temperature and supply of the calibration, every sample | <= 5 mV | 0.47-2.41 | 3.20 | slow_hot sample 5 | transistors and cal_fsm co-simulated |
 | cal_time: 100 MHz cycles from reset release to DONE, every sample | <= 40 | 33 | 33 | every sample | transistors and cal_fsm co-simulated |
 | power: both supplies, PRBS7 run | <= 90 mW | 67.68 | 67.68 | tt only | transistors |
 | vce: largest HBT collector-emitter voltage, PRBS7 run | <= 1.5 V | 1.326 | 1.413 | slow_cold | transistors |
 | function_tt, function: bit errors of the PRBS7 run at the best phase | 0 | 0 | 0 | every corner | transistors |
-| stability: TIA loop phase margin with its input network and the receiver's loads, the smallest over every unity crossing | >= 45 deg | 51.9 | 46.7 | slow_hot | transistors |
-| stability_crossings: the same at the six crossings of the ranges (signoff/crossings.toml) | >= 45 deg | | 45.5 | slow_rcbcs_hot | transistors |
+| stability: TIA loop phase margin with its input network and the receiver's loads, the smallest over every unity crossing | >= 45 deg | 52.0 | 46.8 | slow_hot | transistors |
+| stability_crossings: the same at the six crossings of the ranges (signoff/crossings.toml) | >= 45 deg | | 45.6 | slow_rcbcs_hot | transistors |
 | startup: settling after a 10 us supply ramp, dark | <= 2 us | 0.208 | 0.253 | slow_cold | transistors |
-| model_zt: model against transistors, Zt at 100 MHz | <= 1 dB | 0.129 | 0.183 | slow_hot | model against transistors |
+| model_zt: model against transistors, Zt at 100 MHz | <= 1 dB | 0.128 | 0.182 | slow_hot | model against transistors |
 | logic_bench: failed checks of the calibration bench | 0 | 0 | | no corner | RTL and model, Icarus |
 | logic_reset: outputs unknown after reset | 0 | 0 | | no corner | RTL, Icarus |
 | flow_drc: violations of the routed cal_fsm | 0 | 0 | | the flow | stock OpenROAD flow, ihp-sg13g2 |
 | flow_setup: worst setup slack, slow and fast, 5% derate | >= 0 ns | 7.065 | 7.065 | slow | stock OpenROAD flow |
 | flow_hold: worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.099 | 0.099 | fast | stock OpenROAD flow |
-| offset_untrimmed (reported): offset at mid-code, 6 samples a corner | none | -44.0 to +35.6 | -46.1 to +38.9 | every corner | transistors |
-| bw_stretch: -3 dB bandwidth | >= 7 GHz | 10.30 | 9.97 | slow_cold | transistors |
+| offset_untrimmed (reported): offset at mid-code, 6 samples a corner | none | -44.1 to +35.5 | -46.1 to +38.9 | every corner | transistors |
+| bw_stretch: -3 dB bandwidth | >= 7 GHz | 10.29 | 9.96 | slow_cold | transistors |
 | hbm (stretch): peak TIA input, unpowered, 1 kV HBM, both polarities | <= 2.5 V | 2.16 | 2.40 | slow_hot | transistors |
 
-The offset row's tt column gives the six tt samples (0.06-3.20 mV over
+The offset row's tt column gives the six tt samples (0.08-3.20 mV over
 all 30), its worst column the worst of the 30; so does the rate_shift row
-below (0.10-3.82 mV over all 30).
+below (0.01-3.79 mV over all 30).
 
 ### 25 Gb/s (RATE high)
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
 | zt25: transimpedance at 100 MHz | >= 66 dBohm | 72.36 | 70.41 | fast_hot | met |
-| hf25: Zt at 12.5 GHz less Zt at 100 MHz | >= -3 dB | -2.91 | -8.37 | slow_hot | missed at slow_hot and slow_cold (-5.62) |
-| eye25: vertical opening, PRBS7 25 Gb/s, 50 uApp, 25 uA mean, 10 ps edges | >= 60 mV | 109.44 | 40.18 | slow_hot | missed at slow_hot |
+| hf25: Zt at 12.5 GHz less Zt at 100 MHz | >= -3 dB | -2.92 | -8.35 | slow_hot | missed at slow_hot and slow_cold (-5.62) |
+| eye25: vertical opening, PRBS7 25 Gb/s, 50 uApp, 25 uA mean, 10 ps edges | >= 60 mV | 109.26 | 40.38 | slow_hot | missed at slow_hot |
 | function25: bit errors at the best phase | 0 | 0 | 0 | every corner | met |
 | noise25: input-referred noise, rms, 10 MHz-12.5 GHz (.noise) | <= 2.5 uA | 1.320 | 1.679 | slow_hot | met |
 | power25: both supplies, 25 Gb/s PRBS7 run | <= 90 mW | 67.77 | 67.77 | tt only | met |
 | vce25: largest HBT collector-emitter voltage, 25 Gb/s run | <= 1.5 V | 1.284 | 1.378 | fast_cold | met |
-| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.10-0.56 | 3.82 | slow_hot sample 4 | missed |
+| rate_shift: trimmed OUTP-OUTN change when RATE goes high, dark, every sample | <= 0.5 mV | 0.01-0.57 | 3.79 | slow_hot sample 4 | missed |
 
 Every 10 Gb/s row is met, stretch rows too. The 25 Gb/s rows are the
 project's own; hf25, eye25 and rate_shift are missed, and the 25 Gb/s
@@ -142,13 +142,13 @@ receiver row because not every cell is drawn.
 Figures of the same run that no row judges: the model's Zt 72.54 dBohm
 against the receiver's 72.41 at tt (71.42 against 71.23 at slow_hot);
 after DONE, 25 uA DC through the photodiode moves the trimmed offset by
--1.29 to +0.68 mV (residual in light 0.08-4.04 mV); on every sample the
+-1.28 to +0.68 mV (residual in light 0.04-4.08 mV); on every sample the
 DAC's end codes take OUTP-OUTN at least 17.5 mV and a step past zero on
 either side (fast_cold sample 3 the least), so every untrimmed offset
 lies inside its range; the ctle's own offset is -8.4 to +6.6 mV at its output; Rin
 66.6 ohm at 100 MHz at tt (54.9-82.2 over the corners); Zt's peaking
 above its 100 MHz value 0.06 dB at tt (1.96 at fast_cold) with RATE low,
-and 4.0-7.2 dB at 7.2-9.0 GHz with RATE high; group-delay spread 22.9 ps
+and 4.0-7.2 dB at 7.2-9.0 GHz with RATE high; group-delay spread 23.0 ps
 over 1-8 GHz at tt (36.3 at fast_cold). The loop bench opens the TIA's
 loop inside rx_top, with every load of the receiver on it (the offset DAC
 on VBN among them); the loop gain crosses unity three times at every
@@ -165,7 +165,7 @@ gain) caught by zt (54.77-60.70 dBohm); cal_keep_on_wrong_level (cal_fsm
 keeps a trial bit on the wrong CMP level) caught by logic_bench (335
 failed checks); the layout fault esd_nmos_drain_via_missing (esd_sec1)
 caught by LVS; ctle_switch_gate_on_pkb (the boost switch's gate on PKB)
-took hf25 to -6.93 to -13.37 dB but is not counted, because hf25 fails
+took hf25 to -6.94 to -13.36 dB but is not counted, because hf25 fails
 without it.
 
 ## Curves
@@ -181,7 +181,7 @@ Input-referred noise density at the five corners (CI run, noise deck,
 ![noise density](noise_density.png)
 
 The PRBS7 eye at tt and at the corner with the smallest eye, fast_hot
-(155.58 mV) (CI run, eye deck, drawn cells extracted, `scripts/eye_plot.py`):
+(155.56 mV) (CI run, eye deck, drawn cells extracted, `scripts/eye_plot.py`):
 
 ![eye at tt](eye_tt.png)
 
@@ -297,7 +297,7 @@ cases around the model) and the reset test: failures 0, unknown outputs
 
 ## Design review
 
-The findings of the design reviews, DR1-DR37, with the test or run that
+The findings of the design reviews, DR1-DR38, with the test or run that
 shows each and its status, are in the design review table
 (docs/design-review.md). Open there: the 25 Gb/s line's redesign (DR28,
 DR33), Q1 under a zap (DR29, DR31, DR34) and the cells still to draw

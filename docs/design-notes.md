@@ -872,11 +872,13 @@ schematic.
   rule set, deep or flat: its Mn.e and Mn.f are a two-layer `sep` of the
   metal against its own wide part, and KLayout's default shielding hides
   a space whose both sides are wide lines (two such boxes 0.4 um apart:
-  0 errors, and 2 with `transparent`). Fix: layout/tia_core.py places
+  0 errors, and 2 with `transparent`; Mn.e likewise: two 1 um lines
+  0.22 um apart over 3 um, against its 0.24 um, gave 0 errors in the
+  maximal deck). Fix: layout/tia_core.py places
   CLS 0.6 um clear of CC2's plate, as C_MBD already is; DRC 0 and LVS
-  match (`signoff run signoff/tia_core.toml`), 22,859 um2. Spaces between
-  wide lines are set by construction in the layout scripts, since the
-  deck does not judge them.
+  match (`signoff run signoff/tia_core.toml`), 22,859 um2. Since the deck
+  does not judge a space between two wide lines, the layout script has
+  to keep it.
 - **The receiver decks' operating point at tt after that move.** Magic
   numbers the moved tia_core's devices in another order, with the same
   devices and each wiring capacitance within 1.2 fF of before (VSS to TAP
@@ -893,10 +895,26 @@ schematic.
   after a failed dynamic gmin stepping. The loop deck at the five corners
   and the six crossings (scratch copies): 2e-2 and KLU reached all
   eleven; 5e-3 lost fast_rcwcs_cold and fast_rcwcs_hot, 3e-3
-  fast_rcwcs_cold, 1e-2 tt and fast_rcwcs_hot. Fix: ac25, noise, noise25
+  fast_rcwcs_cold, 1e-2 tt and fast_rcwcs_hot (the operating point
+  failed, or gmin stepping was still running after 11 minutes, when the
+  run was stopped). Fix: ac25, noise, noise25
   and the model's receiver deck (and the ctle bench) take pivrel 5e-3
   with noopiter, the loop deck the ac deck's 2e-2; under 2e-2 the ac deck
-  and its three faulted receivers reached every corner.
+  and its three faulted receivers reached every corner. The ctle bench
+  under 5e-3 reached every corner too (`signoff sim`, flatness with RATE
+  low 0.44-0.62 dB, as before).
+- **CI time with the reordered netlist.** The clean-clone `.ci/run` of
+  9e8438e took 9,060 core-seconds ("CI took 1344 s"), against 7,670 at
+  1e8645d: cal 4,161 against 3,213, eye 1,106 against 922, eye25 870
+  against 782, model 499 against 407, and the stock flow of cal_fsm,
+  which shares nothing with the receiver, 123 against 56-71 in earlier
+  runs. The eye25 deck at tt from that run's folder, two copies side by
+  side with nothing else running: 139 s with the present tia_core netlist,
+  151 s with the earlier one (118 s for the earlier one at 1e8645d). So
+  the machine was slower that day, and the new device order does not
+  slow that deck. The decks whose solver setting changed took ac25 125,
+  noise 106, noise25 108, loop 234 and model 499 core-seconds in that
+  run; they were not timed against their earlier settings.
 
 ## Mismatch and offset (the cal bench, offset_dac, lvl_shift, postamp, comparator)
 

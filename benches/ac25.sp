@@ -19,8 +19,7 @@ ipd vpd pad dc 25u ac 1
 ccmp cmp 0 5f
 * DAC code 100000 (mid-scale); RATE high
 xrx pad outp outn cmp vddl 0 0 0 0 0 vddl iref vdd vddl 0 rx_top
-* the noise deck's solver settings (its note); under KLU the operating
-* point at tt failed with Q2 of tia_core at six emitters
+* the noise deck's solver settings (its note)
 .option pivrel=5e-3 noopiter
 .control
 op

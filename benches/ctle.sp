@@ -6,9 +6,7 @@ ipd vpd pad dc 25u ac 1
 ccmp cmp 0 5f
 vrate rate 0 0
 xrx pad outp outn cmp vddl 0 0 0 0 0 rate iref vdd vddl 0 rx_top
-* the noise deck's solver settings (its note): with the default ones the
-* operating point at tt failed once Q2 of tia_core had six emitters
-* (design notes, TIA loop with the receiver's loads)
+* the noise deck's solver settings (its note)
 .option pivrel=5e-3 noopiter
 .control
 op

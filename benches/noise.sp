@@ -10,12 +10,13 @@ ipd vpd pad dc 25u ac 1
 ccmp cmp 0 5f
 xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
 * Sparse's relative pivot threshold 5e-3 (default 1e-3), and gmin stepping
-* with no direct iteration first. With 1e-2 the operating point at tt was
-* lost in this deck, noise25, ac25, loop and the model's receiver deck once
-* CLS moved 0.2 um in tia_core's layout, which reorders its extracted
-* devices; 5e-3 reached this deck, noise25, ac25 (nominal and with the
-* ctle fault) and the model's deck at every corner (design notes,
-* Layout). The ac and loop decks take 2e-2 (their notes).
+* with no direct iteration first: with the present netlists it reaches
+* this deck, noise25, ac25 (nominal and with the ctle fault), the model's
+* receiver deck and the ctle bench at every corner, where 1e-2 lost tt
+* (design notes, Layout). The solver's path follows the order of the
+* extracted devices, so a layout change that reorders them needs these
+* decks rerun at every corner. The ac and loop decks take 2e-2 (their
+* notes).
 .option pivrel=5e-3 noopiter
 .control
 op

@@ -161,12 +161,17 @@ hf25, eye25 and rate_shift and the fault that hf25 hides; the post-amp
 pair's VCB over the 25 Gb/s run; the ctle's flatness in the 10 Gb/s
 mode; the cells not drawn yet and the model's missing boost; the
 comparator's hysteresis snap (the cal deck still needs XSPICE's trtol of
-1) and its resolve time on one sample; and the kit's chip-level density
-items on the routed cal_fsm.
+1) and its resolve time on one sample; the kit's chip-level density
+items on the routed cal_fsm; and the core-seconds of the last clean-clone
+CI run, over the bound.
 
 CI time: `.ci/run` prints, after the signoff runs, the core-seconds of
 every bench, fault and drawn cell's check from their run folders
-(scripts/ci_ledger.py), then its own time. In the run above every
+(scripts/ci_ledger.py), then its own time. The clean-clone run of
+c362304 (comments changed since 9e8438e; every figure the same) took
+11,037 core-seconds, over the 10,000 allowed, and "CI took 1639 s"; it
+stands in `signoff/pending` (ci-time). The host was slowing: the eye25
+deck at tt took 233 s alone after that run. In the run above every
 configuration together took 9,060 core-seconds (cal 4,161 for 30 runs,
 139 s a run on average, eye 1,106, eye25 870, the faults 902, model 499,
 the loop 234 at the five corners and 124 at the six crossings), against
@@ -177,7 +182,8 @@ side here, against 118 s for the earlier one at 1e8645d; the stock flow
 of cal_fsm, which shares nothing with the receiver, took 123
 core-seconds against 56-71 in the runs of 6f85417, 9274b4b and 8d29ffd
 (design notes, Layout). About 80 minutes estimated for the whole
-`.ci/run` on two cores.
+`.ci/run` on two cores at that run's speed, and about 100 at that of
+c362304.
 
 ## Known issues
 

@@ -915,6 +915,12 @@ schematic.
   slow that deck. The decks whose solver setting changed took ac25 125,
   noise 106, noise25 108, loop 234 and model 499 core-seconds in that
   run; they were not timed against their earlier settings.
+  The clean-clone run of c362304, an hour later, with only comments
+  changed and every figure the same, took 11,037 core-seconds ("CI took
+  1639 s"): over the 10,000 allowed (pending ci-time). Every bench rose
+  by about the same share (cal 5,093, eye 1,281, eye25 1,089, flow 128).
+  After it, the same eye25 deck at tt alone on the machine took 233 s,
+  against 139 s before. Not tried: any cut in what CI runs.
 
 ## Mismatch and offset (the cal bench, offset_dac, lvl_shift, postamp, comparator)
 

@@ -30,8 +30,9 @@ xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
 * point at tt failed, nominal and with RF's w and l exchanged, where Sparse
 * converges (design notes, Operating point: The bleed's resistor)
 * Sparse's relative pivot threshold 2e-2 (default 1e-3), and gmin stepping
-* with no direct iteration first. The receiver's other Sparse decks take
-* 5e-3 (benches/noise.sp, its note); with 1e-2 here the faulted receiver of
+* with no direct iteration first. The loop deck takes this setting too,
+* the other Sparse decks 5e-3 (benches/noise.sp, its note); with 1e-2 here
+* the faulted receiver of
 * rf_w_l_swapped lost its operating point at slow_hot once Q2 of tia_core
 * had six emitters, and 2e-2 was one of two settings of nine under which the
 * nominal and the three faulted ac decks all reached their figures at five

@@ -12,8 +12,7 @@
 ipd vpd pad dc @IDC@ ac 1
 ccmp cmp 0 5f
 xrx pad outp outn cmp vddl 0 0 0 0 0 0 iref vdd vddl 0 rx_top
-* Sparse, as the ac deck (design notes, Operating point: The bleed's resistor)
-* solver settings as the noise deck (benches/noise.sp)
+* Sparse with the noise deck's settings (benches/noise.sp, its note)
 .option pivrel=5e-3 noopiter
 .control
 op

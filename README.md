@@ -167,23 +167,20 @@ CI run, over the bound.
 
 CI time: `.ci/run` prints, after the signoff runs, the core-seconds of
 every bench, fault and drawn cell's check from their run folders
-(scripts/ci_ledger.py), then its own time. The clean-clone run of
-c362304 (comments changed since 9e8438e; every figure the same) took
-11,037 core-seconds, over the 10,000 allowed, and "CI took 1639 s"; it
-stands in `signoff/pending` (ci-time). The host was slowing: the eye25
-deck at tt took 233 s alone after that run. In the run above every
+(scripts/ci_ledger.py), then its own time. In the run above every
 configuration together took 9,060 core-seconds (cal 4,161 for 30 runs,
 139 s a run on average, eye 1,106, eye25 870, the faults 902, model 499,
 the loop 234 at the five corners and 124 at the six crossings), against
-the 10,000 allowed, against 7,670 in the run of 1e8645d. The rise is
-this machine's speed on the day: the eye25 deck at tt took 151 s with
-the earlier tia_core netlist and 139 s with the present one, run side by
-side here, against 118 s for the earlier one at 1e8645d; the stock flow
-of cal_fsm, which shares nothing with the receiver, took 123
-core-seconds against 56-71 in the runs of 6f85417, 9274b4b and 8d29ffd
-(design notes, Layout). About 80 minutes estimated for the whole
-`.ci/run` on two cores at that run's speed, and about 100 at that of
-c362304.
+the 10,000 allowed. The clean-clone runs of c362304 and 66bf546, with
+only comments and documents changed and every figure the same, took
+11,037 and 11,097 core-seconds ("CI took" 1639 and 1665 s): over the
+bound, and listed in `signoff/pending` (ci-time). The host slowed that
+day: the eye25 deck at tt took 118 s alone at 1e8645d, 139 s (two copies
+side by side) before the run of c362304 and 233 s alone after it, and the
+stock flow of cal_fsm, which shares nothing with the receiver, took 123
+and 128 core-seconds against 56-71 in earlier runs (design notes,
+Layout). About 80 to 100 minutes estimated for the whole `.ci/run` on
+two cores at those speeds.
 
 ## Known issues
 

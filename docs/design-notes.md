@@ -920,7 +920,9 @@ schematic.
   1639 s"): over the 10,000 allowed (pending ci-time). Every bench rose
   by about the same share (cal 5,093, eye 1,281, eye25 1,089, flow 128).
   After it, the same eye25 deck at tt alone on the machine took 233 s,
-  against 139 s before. Not tried: any cut in what CI runs.
+  against 139 s before. The run of 66bf546 (documents changed, every
+  figure the same) took 11,097 ("CI took 1665 s"). Not tried: any cut in
+  what CI runs.
 
 ## Mismatch and offset (the cal bench, offset_dac, lvl_shift, postamp, comparator)
 

@@ -43,7 +43,7 @@ DR14 are the repairs found by the review of the first receiver.
 | DR27 | the comparator's snap stops the solver | RGP and RGN (20 kohm) feed the cross pair's gates from O3P and O3N, so the latch regenerates in 4.8-12.9 ns (five corners) instead of about 1-1.7 ns, slower than half the cal deck's longest step rather than in picoseconds (design notes, Comparator: The hysteresis snap); the latch's nodes carry their wire estimates; the cal deck at 5 ns steps with no gmin and no clock buffer | the cmp bench at five corners and six samples; `signoff sim ... hbm --schematic` at five corners; the cal deck at XSPICE's trtol of 7 (design notes, CI within its bound: The cal deck's settings and the clock) | partly fixed: resolve_ns 6.72-9.81 ns (five corners; 19.5 ns on tt sample 6, whose offset leaves the 1 mV step 0.2 mV of overdrive), hyst_mv 0.054-0.164, offset kept; the cal deck runs 30 of 30 samples at 5 ns steps in the clean-clone runs of 9274b4b and 8d29ffd, but at trtol 7 two of 30 stop (slow_hot samples 2 and 3, in S2 with the kit's self-heated HBTs); hbm on the schematic runs at tt, fast_cold and fast_hot (2.359, 2.125, 2.241 V) and stops at slow_cold (20.6 ns) and slow_hot (17.9 ns) when Q1 reaches 532 K at +1 kV, with either comparator (Q1's heating, DR29); with tia_core extracted hbm runs at five corners; cmp-snap in `signoff/pending` |
 | DR28 | the line, not the equalizer, stops 25 Gb/s at slow_hot | not built yet: R_IN bypassed by C_IN, L2 near 0.8 nH (architecture, Both rates at every corner) | ac, ac25 and noise at five corners with the block-by-block breakdown | open: hf25 -8.35 dB and eye25 40.38 mV at slow_hot in the run of 9e8438e (pending) |
 | DR29 | Q1 is the ESD device at +1 kV | not built yet: R_IN of about 55 ohm bypassed by C_IN; the row q1_zap | hbm.ib_q1_peak_ma at five corners | open: Q1's base takes 114.7 mA at tt and 130 mA and 533 K on the schematic at slow_hot; no q1_zap row yet |
-| DR30 | sign-off exceeds CI's bound on two cores | merged fingers (DR32), the eye at 2 ps and hbm at 0.5 ns steps, the cal and startup decks at 5 ns, the cal clock without its kit buffer (each chosen against a tighter run, design notes, CI within its bound); the ledger in `.ci/run` from its own run folders (scripts/ci_ledger.py) | the ledger that `.ci/run` printed in two clean-clone runs (design notes, CI within its bound: Two clean-clone runs) | open: 11,037 core-seconds in the run of c362304 (1639 s on eight cores), over 10,000, as the host slowed (pending ci-time); 9,060 in the run of 9e8438e an hour before with the same figures (7,670 at 1e8645d; 5,142, 5,585 and 5,495 in the runs of 00f360e, 9274b4b and 8d29ffd) |
+| DR30 | sign-off exceeds CI's bound on two cores | merged fingers (DR32), the eye at 2 ps and hbm at 0.5 ns steps, the cal and startup decks at 5 ns, the cal clock without its kit buffer (each chosen against a tighter run, design notes, CI within its bound); the ledger in `.ci/run` from its own run folders (scripts/ci_ledger.py) | the ledger that `.ci/run` printed in two clean-clone runs (design notes, CI within its bound: Two clean-clone runs) | open: 11,037 and 11,097 core-seconds in the runs of c362304 and 66bf546 (1639 and 1665 s on eight cores), over 10,000, as the host slowed (pending ci-time); 9,060 in the run of 9e8438e an hour before with the same figures (7,670 at 1e8645d; 5,142, 5,585 and 5,495 in the runs of 00f360e, 9274b4b and 8d29ffd) |
 | DR31 | R_IN fuses at +1 kV | not built yet: R_IN wide and long (about 40 by 8 um); the row rin_heat with sw_et = 1 on R_IN | rin_heat at five corners | open: R_IN is 10 by 0.5 um; no rin_heat row yet |
 | DR32 | the budget's levers were sized in simulated time | the profile in iterations first; then each drawn device's fingers merged into one instance with their capacitance kept (scripts/merge_fingers.py, `extracted =` in every configuration) | the profile of one cal and one eye run at tt; the merged against Magic's fingers at tt and slow_hot; the ledger (design notes, Merged extracted netlists; CI within its bound) | fixed: the figures equal to the last printed digit with and without merging; an eye iteration 2.85 ms against 4.95 ms; the cal run's power-up 26% of its iterations and the search 45% |
 | DR33 | the RATE-low response with R_IN bypassed | not built yet (with DR28) | the ac deck's RATE-low peaking and 1-10 GHz dip at five corners | open |
